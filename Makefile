@@ -1,0 +1,23 @@
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all test pytest signoff pending demo
+
+all:
+
+test: pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# Each configuration runs whole. The last line of each run is its verdict.
+signoff:
+	@for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@grep -v '^#' signoff/pending | grep -v '^ *$$'
+
+demo:
+	@echo "make demo needs the transistor converter, which is not built yet (signoff/pending)"; exit 1
