@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The architecture was reviewed before design work. This table keeps each finding, its fix, and the test or run that must cover it. None of the covering tests exists yet, because no circuit is built, so every finding is open.
+The architecture was reviewed before design work. This table keeps each finding, its fix, and the test or run that must cover it. No circuit is built yet, so the findings on circuits are open. R12 and R13 have a first test in pytest.
 
 .. list-table::
    :header-rows: 1
@@ -70,7 +70,7 @@ The architecture was reviewed before design work. This table keeps each finding,
      - D11 arrives in the next conversion
      - minor
      - SR latches hold D; capture at CLK falling; VALID after the edge that captures D11
-     - logic_tb latency and back-to-back check (not built)
+     - tests/test_logic.py plays back-to-back conversions through the RTL in Icarus and checks that the first conversion after reset is not flagged VALID; logic_tb (latency in periods) is not built
    * - R13
      - reference code undefined
      - minor

@@ -13,7 +13,7 @@ comparator latches --> [refsel]  --> d_cosim [badc_logic.sv] --> DOUT[9:0], VALI
 
 ## State of the design
 
-The transistor circuit, the logic, the behavioural model and the layout are not built yet. What exists is the sign-off configuration with the specification's locked rows, the ideal transfer and redundancy correction that the converter run will compare against (model/ideal.py, with its tests), and the list of open items. No row of the specification is met yet, so the table of results holds no figures.
+The transistor circuit, the behavioural model and the layout are not built yet. What exists is the sign-off configuration with the specification's locked rows, a first cut of the logic (rtl/badc_seq.sv, rtl/badc_correct.sv and rtl/badc_logic.sv, run in Icarus against the shift-add formula by tests/test_logic.py), the ideal transfer and redundancy correction that the converter run will compare against (model/ideal.py, with its tests), and the list of open items. No row of the specification is met yet, so the table of results holds no figures.
 
 | Figure | Limit | Typical | Worst corner | Source | Run |
 |---|---|---|---|---|---|
@@ -32,4 +32,4 @@ The project needs the `signoff` command, which is installed on the build machine
 | `make test` | the pytest tests, `signoff run` on every configuration in signoff/, and the pending list (this is what .ci/run calls) |
 | `make demo` | will convert the ten DC inputs at typical once the converter is built; it fails until then |
 
-.ci/run installs pytest from PyPI and make where it is missing.
+.ci/run installs pytest from PyPI, and make and Icarus Verilog from Debian where they are missing.
