@@ -4,9 +4,12 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all test pytest signoff pending demo
 
-all:
+all: gmid/tables/nfet_01v8.csv
 
-test: pytest signoff pending
+gmid/tables/nfet_01v8.csv: gmid/gmid.sp gmid/generate.py
+	$(PYTHON) gmid/generate.py
+
+test: all pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
