@@ -29,7 +29,7 @@ The project needs the `signoff` command, which is installed on the build machine
 
 | Command | What it does |
 |---|---|
-| `make` | regenerates the gm/ID tables (about 90 s) |
+| `make` | regenerates the gm/ID tables (about 50 s) |
 | `make test` | `make`, the pytest tests, `signoff run` on every configuration in signoff/, and the pending list (this is what .ci/run calls) |
 | `make demo` | will convert the ten DC inputs at typical once the converter is built; it fails until then |
 
