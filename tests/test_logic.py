@@ -17,6 +17,8 @@ def run_logic(tmp_path, streams):
     vectors.write_text("".join(" ".join(map(str, stream)) + "\n" for stream in streams))
     subprocess.run(["iverilog", "-g2012", "-o", tmp_path / "sim", *SOURCES], check=True)
     done = subprocess.run(["vvp", "-n", tmp_path / "sim", f"+vectors={vectors}"], capture_output=True, text=True, check=True)
+    # DOUT held from one period before each VALID rising edge until VALID falls
+    assert re.search(r"(?m)^unstable = 0$", done.stdout), done.stdout
     return [int(value) for value in re.findall(r"(?m)^code = (\d+)$", done.stdout)]
 
 
