@@ -4,7 +4,14 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all test pytest signoff pending demo
 
-all: gmid/tables/nfet_01v8.csv
+RTL := rtl/badc_seq.sv rtl/badc_correct.sv rtl/badc_logic.sv
+
+all: gmid/tables/nfet_01v8.csv build/badc_logic.vvp
+
+# the logic as d_cosim runs it inside the transistor converter
+build/badc_logic.vvp: $(RTL)
+	@mkdir -p build
+	iverilog -g2012 -o $@ $(RTL)
 
 gmid/tables/nfet_01v8.csv: gmid/gmid.sp gmid/generate.py
 	$(PYTHON) gmid/generate.py

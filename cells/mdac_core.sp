@@ -1,0 +1,93 @@
+* mdac_core: 1.5-bit MDAC, flip-around with Cs = Cf = 2 x 250 fF per side, shielded array
+.subckt mdac_core inp inn outp outn fbp fbn cmo cmi vrefp vrefn vcm selp selpb seln selnb selz selzb
++ p1 p1b p2 p2b p2e p2eb clkc_in clkc_out ibias rst vdd vss
+
+* amplifier; outp falls as smp rises, so each output feeds back to the summing node of its own side
+XOTA smp smn outp outn cmo cmi p1 p2 p1b p2b rst vcm ibias vdd vss ota_fc
+
+* capacitor array, 8 active units of the 6 x 4 common-centroid array
+XCSP1 smp csp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCSP2 smp csp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCFP1 smp cfp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCFP2 smp cfp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCSN1 smn csn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCSN2 smn csn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCFN1 smn cfn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCFN2 smn cfn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+
+* dummy ring, 16 units with both plates on the grounded fence
+XCD1 vss vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCD2 vss vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCD3 vss vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCD4 vss vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCD5 vss vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCD6 vss vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCD7 vss vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCD8 vss vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCD9 vss vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCD10 vss vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCD11 vss vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCD12 vss vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCD13 vss vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCD14 vss vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCD15 vss vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCD16 vss vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+
+* shield and fence parasitics, estimated a unit: met3 bottom plate 5 fF to the shield below,
+* met4 top plate and its route 1.5 fF to the fence; every unit sees the same surroundings
+CSBP csp vss 10f
+CFBP cfp vss 10f
+CSBN csn vss 10f
+CFBN cfn vss 10f
+CTOPP smp vss 6f
+CTOPN smn vss 6f
+
+* storage switch wiring from each output to its summing node, estimated; it adds to Cf
+CWFP smp fbp 0.1f
+CWFN smn fbn 0.1f
+
+* comparator-clock route along the array edge under its shield, estimated coupling of
+* 20 aF to each summing node, equal on both halves; the layout replaces these figures
+RCLK clkc_in clkc_mid 20
+RCLK2 clkc_mid clkc_out 20
+CCLKS clkc_mid vss 15f
+CCLKP clkc_mid smp 20a
+CCLKN clkc_mid smn 20a
+
+* sampling of x in p2, 2/4 um so that 500 fF settles in a few ns
+XMXSN1 inp p2 csp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMXSP1 inp p2b csp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMXFN1 inp p2 cfp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMXFP1 inp p2b cfp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMXSN2 inn p2 csn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMXSP2 inn p2b csn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMXFN2 inn p2 cfn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMXFP2 inn p2b cfn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* offset storage in p2e; minimum widths, since its off capacitance from the output to the
+* summing node adds to Cf and sets part of the ratio error
+XMOSN1 smp p2e fbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMOSP1 smp p2eb fbp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMOSN2 smn p2e fbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMOSP2 smn p2eb fbn vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* flip of Cf to the output in p1, inside the loop
+XMFLN1 cfp p1 fbp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFLP1 cfp p1b fbp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFLN2 cfn p1 fbn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFLP2 cfn p1b fbn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* reference selection in p1: D = +1 puts VREFP on the p side, D = -1 VREFN, D = 0 VCM
+XMRA1 csp selp vrefp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRA2 csp selpb vrefp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRB1 csp seln vrefn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRB2 csp selnb vrefn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRC1 csp selz vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRC2 csp selzb vcm vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRD1 csn selp vrefn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRD2 csn selpb vrefn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRE1 csn seln vrefp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRE2 csn selnb vrefp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRF1 csn selz vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRF2 csn selzb vcm vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends mdac_core
