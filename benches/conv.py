@@ -58,7 +58,8 @@ tran 2n {PERIODS * period:.6e}
 meas tran supply_start_ua find i(VDD) at=20n
 let supply_start_ua = -supply_start_ua * 1e6
 echo "supply_start_ua = $&supply_start_ua"
-meas tran vref_at_mdac avg v(vrefp,vrefn) from={(PERIODS - 11) * period:.6e} to={PERIODS * period:.6e}
+let vref_diff = v(vrefp) - v(vrefn)
+meas tran vref_at_mdac avg vref_diff from={(PERIODS - 11) * period:.6e} to={PERIODS * period:.6e}
 let vref_mv = vref_at_mdac * 1000
 echo "vref_mv = $&vref_mv"
 linearize valid {" ".join(BITS)}

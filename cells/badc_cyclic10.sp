@@ -49,6 +49,7 @@ ALOGIC [d_rst_n d_dn d_dp d_clk] [d_valid d_samp d_code9 d_code8 d_code7 d_code6
 + d_code3 d_code2 d_code1 d_code0] badc_logic_cosim
 AOUT [d_valid d_samp d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]
 + [VALID samp DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0] badc_from_logic
-.model badc_to_logic adc_bridge(in_low=0.8 in_high=1.0)
+* No unknown band in the input bridge: an edge through x reaches Icarus as two posedges.
+.model badc_to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2})
 .model badc_from_logic dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
 .ends badc_cyclic10

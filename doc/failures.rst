@@ -36,3 +36,28 @@ ota_fc: pfet cascode in triode at ss_hot
 ----------------------------------------
 
 sha_ota and mdac_ota read 61 dB at ss_hot with 0.5 V of differential offset, against 84 dB at zero offset. The cascode bias diode left 0.40 V across the folding sources at 85 C, so at 1.15 V out the pfet cascode had 0.15 V against a saturation voltage of 0.18 V. A stronger cascode bias diode, pfet cascodes widened to 48 um, nfet cascodes widened to 16 um and a stronger sink-side diode give 80.5 dB there.
+
+comparator: hysteresis from the SR latch load
+---------------------------------------------
+
+The first comparator decided high at both +126 mV and +124 mV, and a slow input ramp showed its threshold about 11 mV beyond 125 mV in the direction of the last decision. The NAND SR latch sat directly on the StrongARM outputs, and a NAND input loads its node with a gate capacitance that depends on the held state. Two inverters now buffer each output before the latch, and ramps in both directions put the threshold between 124.5 and 125.5 mV.
+
+comparator: decisions near the threshold depend on the time step
+----------------------------------------------------------------
+
+With the default time step, decisions within about 3 mV of the threshold came out in no consistent order along a slow ramp. The step was too coarse for the small imbalance at the start of regeneration. The comparator bench limits the step to 10 ps, which makes the ramp monotonic at 1 mV resolution, and any bench that relies on a decision within a few mV of a threshold needs the same limit.
+
+comparator: offset from the latch devices
+-----------------------------------------
+
+With 1.5/0.35 um pairs and a 1/0.15 um latch, seven mismatch seeds spread the threshold by about 16 mV rms, close to the 20 mV target, because the latch devices added as much as the pairs. The pairs are now 2/0.5 um and the latch 2/0.3 um, and twelve seeds give about 12 mV rms.
+
+clkgen: p2e lead over 10 ns at the slow corners
+-----------------------------------------------
+
+With res_high_po and MIM in every delay, p2e_lead_ns ran from 6.7 ns at ff_cold to 13.7 ns at ss_hot, because the resistor and MIM corners move together and spread an RC delay by about 1.8 to 1, wider than the 6 to 10 ns window. A gate chain on the fall of p2e did not offset it, since its spread matched the RC's. The two late-fall delays now use a pfet gate as the capacitor, whose oxide corner runs against the resistor corner, and the lead spans 6.4 to 9.4 ns over the five corners.
+
+logic_flow: hold repair ran out of buffers at clock tree synthesis
+------------------------------------------------------------------
+
+The first flow run stopped in CTS with RSZ-0060 after inserting 103 hold buffers, with 55 register endpoints still about 0.5 ns short of hold. The constraint set 1 ns of clock uncertainty for both checks, and on a same-edge register path every nanosecond of it counts against hold. Uncertainty is now 1 ns for setup and 0.05 ns for hold, and the routed block meets hold by 0.24 ns at the fast corner with the 5% derate.
