@@ -29,5 +29,6 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^ *$$'
 
-demo:
-	@echo "make demo needs the transistor converter, which is not built yet (signoff/pending)"; exit 1
+# the ten DC inputs through the transistor converter at the typical corner, in parallel
+demo: all
+	signoff sim signoff/badc_cyclic10.toml conv --corner tt | grep -E '^conv tt' | sed -E 's/.*vin=([-0-9.]+):.*code=([0-9]+), ideal_code=([0-9]+).*/vin = \1 V  code = \2  ideal = \3/'

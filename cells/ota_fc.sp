@@ -17,27 +17,29 @@ XMB5 cascode_n cascode_n vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=2.5 ad=0.174 as
 XMB6 cascode_p cascode_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=3 ad=0.609 as=0.609 pd=4.78 ps=4.78
 
 * Input pair and tail
-* gm/ID 16, 20 uA, weak inversion keeps 0.15 V on the tail at ss_cold
+* gm/ID 17, 12 uA, weak inversion keeps 0.15 V on the tail at ss_cold; 200 uS is enough
+* for tau near 30 ns and keeps the unity-gain crossover under the folding pole
 * outp falls when inp rises, so each output feeds back to the input of its own name
-XM1 fold_p inp tail vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM2 fold_n inn tail vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* 40 uA, 8 x the reference
-XM3 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XM1 fold_p inp tail vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM2 fold_n inn tail vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 24 uA, 4.8 x the reference
+XM3 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * Folding sources
 * The common-mode feedback acts on the folding sources, so the sinks alone set the cascode
 * current. cmi gates a third of each source, enough to absorb the pfet to nfet mirror mismatch.
-* 21 uA fixed part, gm/ID 11, L 2 for output resistance
-XM4 fold_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=2 ad=13.05 as=13.05 pd=90.58 ps=90.58
-XM5 fold_n bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=2 ad=13.05 as=13.05 pd=90.58 ps=90.58
-* 9 uA part under the common-mode feedback
-XM6 fold_p cmi vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM7 fold_n cmi vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* 15 uA fixed part, gm/ID 11, L 2 for output resistance
+XM4 fold_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=33 l=2 ad=9.57 as=9.57 pd=66.58 ps=66.58
+XM5 fold_n bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=33 l=2 ad=9.57 as=9.57 pd=66.58 ps=66.58
+* 7 uA part under the common-mode feedback
+XM6 fold_p cmi vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XM7 fold_n cmi vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * Cascodes and sinks
-* gm/ID 14, 10 uA, wide to stay saturated at 1.15 V out at ss_hot
-XM8 outp cascode_p fold_p vdd sky130_fd_pr__pfet_01v8 w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
-XM9 outn cascode_p fold_n vdd sky130_fd_pr__pfet_01v8 w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
+* 10 uA, L 0.75 puts the folding pole near 150 MHz; longer lost the phase margin and
+* shorter lost the 72 dB at ss_hot
+XM8 outp cascode_p fold_p vdd sky130_fd_pr__pfet_01v8 w=18 l=0.75 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XM9 outn cascode_p fold_n vdd sky130_fd_pr__pfet_01v8 w=18 l=0.75 ad=5.22 as=5.22 pd=36.58 ps=36.58
 * gm/ID 17, 10 uA, L 2 for output resistance
 XM10 outp cascode_n sink_p vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XM11 outn cascode_n sink_n vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -86,4 +88,7 @@ XMR4N outn rst vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XMR4P outn reset_b vcm vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR5N cmo rst bias_p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMR5P cmo reset_b bias_p vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* differential load that sets the crossover in the unity-gain phases
+XCD1 outp outn sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
 .ends ota_fc

@@ -1,10 +1,11 @@
 Design review findings
 ======================
 
-The architecture was reviewed before design work. This table keeps each finding, its fix, and the test or run that must cover it. No circuit is built yet, so the findings on circuits are open. R12 and R13 have a first test in pytest.
+The architecture was reviewed before design work, then twice more after it was amended. This table keeps each finding that held, its severity, the fix, and the test or run that covers it. Where the covering run does not exist yet, the finding says so and the item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
+   :widths: 6 30 8 28 28
 
    * - Finding
      - Failing case
@@ -14,28 +15,28 @@ The architecture was reviewed before design work. This table keeps each finding,
    * - R1
      - comparators latch after the SHA stops holding (ff_hot, x near +-125 mV)
      - serious
-     - pc rises at p2e falling, 6 ns or more before p2 falls; about 1 pF on each ladder tap
-     - decision-window converter run and clkgen's pc-to-p2 margin at every corner (not built)
+     - pc rises as p2e falls, 6 ns or more before p2 falls; 1 pF of MIM on each ladder tap
+     - clkgen bench prints pc_margin_ns at every corner (row decision_margin, min 6 ns); the converter run at x within 3 mV of +-125 mV is the row decision_window (conv at -0.128, -0.122, 0.122 and 0.128 V, ss_cold and ff_hot)
    * - R2
      - offset budget does not close and the loop doubles offset
      - serious
-     - offset storage in both OTAs; the offset row holds the full one-pass residue
-     - offset bench on 30 seeds and one converter run at Vin = 0 (not built)
+     - offset storage in both OTAs (SHA in p1, MDAC in p2); the row holds the whole one-pass residue
+     - offset bench, 30 fixed seeds, prints vos_mv (the residue at Vin = 0 with D = 0) and vos_pass_mv beside it. The converter run at Vin = 0 on the same seed is not built yet (pending)
    * - R3
      - MDAC OTA open loop while sampling, so p1 starts from a rail
      - serious
      - MDAC OTA in unity gain during p2
-     - mdac_settle through a real p2 then p1, printing the output at the start of p1 (not built)
+     - mdac_settle runs clkgen's real p2 then p1 and prints start_mv, the residue at the start of p1
    * - R4
      - MDAC load and feedback factor understated, tau near 60 ns
      - serious
-     - gm of 150 uS or more at ss_cold
-     - mdac_settle at ss_cold and ss_hot, printing tau and slewing time (not built)
+     - input pair of 20 uA a side with gm of 150 uS or more at ss_cold (ota_fc gives 385 uS there)
+     - mdac_settle at every corner prints tau_ns and slew_ns beside error_mv
    * - R5
      - CI time does not fit
      - serious
-     - conv starts from an operating point with RST_N low and converts twice
-     - bench CI times in the README and .ci/run within 30 minutes (not built)
+     - conv starts from an operating point with RST_N low and runs 30 periods
+     - every transient bench prints a figure from its first 50 ns (supply_start_ua or start_ua); bench times at every corner are in the README
    * - R6
      - 12-bit, 200 kS/s claim does not fit
      - serious
@@ -44,35 +45,105 @@ The architecture was reviewed before design work. This table keeps each finding,
    * - R7
      - SC-CMFB start-up undefined
      - minor
-     - reset switches driven by RST_N; first conversion not VALID
-     - power bench from a supply ramp (not built)
+     - reset switches driven by RST_N on both OTAs' summing nodes, outputs and CMFB capacitors; first conversion not flagged
+     - power bench starts from a supply ramp with RST_N low and prints first_code
    * - R8
      - noise budget low
      - minor
      - model target 58 dB, noise 200 uVrms or less
-     - model prints noise and its parts (not built)
+     - model not built (pending)
    * - R9
      - coupling bound loose
      - minor
-     - layout target 25 aF
-     - mdac_coupling on the extracted core at ff_cold and ff_hot (not built)
+     - layout target 25 aF; schematic carries 20 aF a side
+     - mdac_coupling at every corner on the schematic; on the extracted core once it is drawn (pending)
    * - R10
      - ladder loads the references
      - minor
-     - 1 uA or less from res_high_po
-     - conv prints VREF at the MDAC (not built)
+     - 8 x res_high_po_0p35 of about 790 kohm in all, 0.52 to 0.69 uA
+     - comparator bench prints ladder_ua (row ladder_current); conv prints vref_mv at the MDAC
    * - R11
      - residue reaches +-VREF
      - minor
      - gain benches sweep the output to +-0.5 V differential
-     - sha_ota and mdac_ota (not built)
+     - sha_ota and mdac_ota print each offset's gain and the minimum
    * - R12
      - D11 arrives in the next conversion
      - minor
-     - SR latches hold D; capture at CLK falling; VALID after the edge that captures D11
-     - tests/test_logic.py plays back-to-back conversions through the RTL in Icarus and checks that the first conversion after reset is not flagged VALID; logic_tb (latency in periods) is not built
+     - SR latches hold D; the logic takes D at p2 rising
+     - logic_tb checks each code on back-to-back conversions with the VALID latency; tests/test_logic.py
    * - R13
      - reference code undefined
      - minor
-     - ideal code floor(Vin / LSB + 512) and the logic's shift-add
-     - tests/test_ideal.py: -0.05 mV gives 511, +0.05 mV gives 512, and the ideal 1.5-bit loop stays within 0 to +1 LSB of that transfer
+     - conv takes the ideal loop through the logic's own formula
+     - tests/test_ideal.py and tests/test_conv.py
+   * - R14
+     - VALID stays high between back-to-back conversions
+     - serious
+     - DOUT changes once a conversion and holds 11 periods; VALID is a 5-period pulse one edge later
+     - logic_tb (one rising edge per flagged conversion, DOUT stable from one period before VALID until it falls); tests/test_logic.py
+   * - R15
+     - ratio bench misses capacitance between output and summing node
+     - serious
+     - gain is C_samp / C_fb, with everything between output and summing node in C_fb
+     - mdac_ratio; the schematic carries 0.1 fF of estimated storage-switch wiring a side
+   * - R16
+     - signed errors pass a lone maximum
+     - serious
+     - every error under a lone maximum is printed as a magnitude, the worst over both polarities and edges, with the signed value beside it
+     - mdac_settle (six cases), mdac_ratio (both halves), mdac_coupling (both edges), conv (tests/test_conv.py checks both orders)
+   * - R17
+     - stability not shown in the unity-gain phase
+     - serious
+     - loop benches run every phase
+     - sha_loop and mdac_loop print every case and the lowest margin
+   * - R18
+     - converter run ends before its first flagged code
+     - serious
+     - conv runs 30 periods
+     - conv prints valid_us (25.5 us at tt)
+   * - R19
+     - loop benches could not cut the MDAC or CMFB loops
+     - serious
+     - cut ports: ota_fc's cmo and cmi, mdac_core's outp/outn apart from fbp/fbn
+     - sha_loop and mdac_loop cut at these ports
+   * - R20
+     - grounded loads hid the fastest loop
+     - serious
+     - loop benches run the SHA and MDAC together with the other OTA live
+     - sha_loop and mdac_loop
+   * - R21
+     - ratio bench counted charge that never reaches the summing node
+     - serious
+     - C_samp just after p2e falls, output and summing node held apart, C_dac from the Cs bottom plate
+     - mdac_ratio
+   * - R22
+     - full-scale steps were the easy case for settling
+     - serious
+     - cases at x = +-127 mV with D = +-1 and +-123 mV with D = 0 as well as full scale
+     - mdac_settle prints each case and the worst
+   * - R23
+     - logic edges on the sampling edge
+     - minor
+     - logic clocked by p2 rising
+     - rtl/badc_seq.sv; converter run
+   * - R24
+     - conv's model half needs its own parameter benches
+     - minor
+     - counted in the CI budget
+     - model not built (pending)
+   * - R25
+     - a fault on a drawn cell must patch its layout as well
+     - minor
+     - rule kept for the layout
+     - layout not built (pending)
+   * - R26
+     - rebuilt gm/ID tables never compared
+     - minor
+     - a [[rebuilt]] entry
+     - not built: `make` rebuilds the tables in place, not into build/ (pending)
+   * - R27
+     - figures far under a lone maximum refused as unit slips
+     - minor
+     - such figures are listed in the bench's as_printed after their unit is checked
+     - signoff/badc_cyclic10.toml
