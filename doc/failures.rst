@@ -70,14 +70,19 @@ The first converter run at 0.15 V gave code 512 with VALID after 13.6 us, half t
 sha_loop: SHA loop oscillates in hold with the MDAC beside it
 -------------------------------------------------------------
 
-sha_loop read 13 deg at tt (hold, crossover 78 MHz) and -11 deg at ss_cold, against 60 deg, and a 1 fC kick in the ss_cold hold state grew into a steady 0.6 V peak-to-peak oscillation. In circuit the SHA's 1 pF ends on the MDAC's storage loop or output instead of ground, so above about 20 MHz the SHA output carries only a few hundred fF and the loop crosses at 40 to 100 MHz, where the 48/2 um pfet cascodes of ota_fc (about 0.5 pF of gate capacitance on each folding node) put a pole near 50 MHz. A scratch copy of ota_fc with the cascodes at 12/0.5 um raises the lowest margin to 65 deg at tt, ss_hot and both fast corners, but ss_cold stays at 25 deg and sha_ota_gain drops to 72.8 dB at ss_hot, so ota_fc is unchanged until this is settled.
+sha_loop read 13 deg at tt (hold, crossover 78 MHz) and -11 deg at ss_cold, against 60 deg, and a 1 fC kick in the ss_cold hold state grew into a steady 0.6 V peak-to-peak oscillation. In circuit the SHA's 1 pF ends on the MDAC's storage loop or output instead of ground, so above about 20 MHz the SHA output carries only a few hundred fF and the loop crosses at 40 to 100 MHz, where the 48/2 um pfet cascodes of ota_fc (about 0.5 pF of gate capacitance on each folding node) put a pole near 50 MHz. A scratch copy of ota_fc with the cascodes at 12/0.5 um raises the lowest margin to 65 deg at tt, ss_hot and both fast corners, but ss_cold stays at 25 deg and sha_ota_gain drops to 72.8 dB at ss_hot, so that copy was not taken. The fix is in the entry on dead mid-rail switches below.
 
 mdac_loop: MDAC loops pick up the SHA resonance
 -----------------------------------------------
 
-mdac_loop read 30 deg at tt and 7.6 deg at ss_cold, against 60 deg, with the worst crossing near 70 MHz in amplification, where the SHA's unity-gain loop rings and its 1 pF loads the MDAC output. The offset-storage case reads 56 deg at tt and 23 deg at ff_hot, with the minimum-size p2e switch in the feedback path. The same 12/0.5 um cascode copy gives 73 deg or more at every corner but ss_cold (32 deg), so the fix belongs with the SHA's, in ota_fc.
+mdac_loop read 30 deg at tt and 7.6 deg at ss_cold, against 60 deg, with the worst crossing near 70 MHz in amplification, where the SHA's unity-gain loop rings and its 1 pF loads the MDAC output. The offset-storage case reads 56 deg at tt and 23 deg at ff_hot, with the minimum-size p2e switch in the feedback path. The same 12/0.5 um cascode copy gives 73 deg or more at every corner but ss_cold (32 deg), so the fix belongs with the SHA's (the entry below).
 
 ota_fc, sha_sc, mdac_core: loops unstable in the converter, and dead mid-rail switches at ss_cold
 -------------------------------------------------------------------------------------------------
 
 The first loop benches gave differential margins of 6 to 30 deg at most corners and -11 deg for the SHA holding at ss_cold, where a 1 fC kick grew into a 0.6 V oscillation, and mdac_settle at ss_cold missed by 26 mV. Two causes were found. The 48/2 um pfet cascodes put the folding pole near 50 MHz, below the crossovers that the loops reach once the SHA's 1 pF ends on the MDAC instead of ground. Every transmission gate at mid-rail also passed about 450 kohm per um of gate at ss_cold and 1.7 V, with its bodies on the rails, so the flip and storage switches put poles inside the loops and the sampling and reference switches settled in microseconds. The cascodes are now 18/0.75 um, the input pair runs at 12 uA a side with 0.6 pF across the outputs, the storage switches are 1/2 um (MDAC) and 2/4 um (SHA), and every mid-rail switch has its bodies on its signal terminal, which gives 23 kohm per um. The lowest differential margin is now 66 deg for the MDAC and about 77 deg for the SHA at ss_cold, and the ss_cold settling error is 0.06 mV.
+
+sha_sc, mdac_core: gain lost through the storage switches' bodies
+-----------------------------------------------------------------
+
+With the storage switches' bodies tied to the output, the converter run gave 55 and 969 at -0.45 and 0.45 V against 51 and 972 at every corner, and mdac_ratio read 0.37 to 0.42%. The SHA held 0.447 V after sampling 0.45 V, a loss of 0.64% on every pass. The switch junctions to the body put a few fF between summing node and output, which carries no sampled charge and sits beside the 1 pF (SHA) or Cf (MDAC) in the next phase. The storage switches' bodies now follow the output only while the switch is on and are tied to the rails when it opens, and the same runs give 51 and 972 and a ratio error of 0.023%.
