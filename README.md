@@ -74,7 +74,7 @@ The clock-coupling figure is 0 because the schematic carries the same estimated 
 
 ## CI time
 
-signoff runs the benches in parallel; the whole configuration took 22 minutes on 8 cores, and `make test` about a minute more for the gm/ID tables and pytest. Each bench's time for one run:
+signoff runs the benches in parallel. On a clean clone with 8 cores, .ci/run took 24.5 minutes, almost all of it `signoff run`. Each bench's time for one run:
 
 | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
