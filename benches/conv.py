@@ -1,6 +1,5 @@
 """Converter run: the transistor converter with its logic at one DC input, against the ideal loop."""
 
-import math
 import os
 import subprocess
 import sys
