@@ -70,7 +70,7 @@ The project adds rows of its own for the parts that the specification's rows res
 | Reference decode errors | 0 | 0 | 0 | refsel |
 | Code error with x within 3 mV of a threshold | <= 2 LSB | | 1 LSB (ff_hot, -0.128 V) | conv at ss_cold and ff_hot |
 
-The clock-coupling figure is 0 because the schematic carries the same estimated 20 aF from the route to each summing node, so the kick is common mode (the run prints it as cm_kick_uv). The drawn core has to show the real imbalance. The first VALID after the supply ramp comes at 25.5 us with code 665 at 0.15 V, and the reference seen at the MDAC is 499.87 mV.
+The clock-coupling figure is 0 because the schematic carries the same estimated 20 aF from the route to each summing node, so the kick is common mode (the run prints it as cm_kick_uv). The drawn core has to show the real imbalance. The first VALID after the supply ramp comes at 25.5 us with code 665 at 0.15 V (run: power), and the reference seen at the MDAC is 499.87 mV (run: conv at 0.15 V, tt).
 
 ## CI time
 
