@@ -15,8 +15,13 @@ RESET_PERIODS = 2
 BITS = [f"dout{k}" for k in range(10)]
 
 
-def deck(vin, header, netlist, root, period):
-    """The run's deck: the top level between real sources, reset released after two periods."""
+def deck(vin, header, netlist, root, period, probes=()):
+    """The run's deck: the top level between real sources, reset released after two periods.
+
+    probes: inner vectors written unresampled to {dir}/probes.txt, for benches that read the stage.
+    """
+    saved = "".join(f"{probe} " for probe in probes)
+    written = f"wrdata {{dir}}/probes.txt {saved.strip()}\n" if probes else ""
     return f"""badc_cyclic10 converter run at vin = {vin}
 .include {header}
 .include {netlist}
@@ -52,7 +57,7 @@ CVALID valid 0 20f
 {chr(10).join(f"C{bit} {bit} 0 20f" for bit in BITS)}
 
 .control
-save valid {" ".join(BITS)} i(VDD) vrefp vrefn
+save {saved}valid {" ".join(BITS)} i(VDD) vrefp vrefn
 tran 2n {PERIODS * period:.6e}
 meas tran supply_start_ua find i(VDD) at=20n
 let supply_start_ua = -supply_start_ua * 1e6
@@ -61,27 +66,32 @@ let vref_diff = v(vrefp) - v(vrefn)
 meas tran vref_at_mdac avg vref_diff from={(PERIODS - 11) * period:.6e} to={PERIODS * period:.6e}
 let vref_mv = vref_at_mdac * 1000
 echo "vref_mv = $&vref_mv"
-linearize valid {" ".join(BITS)}
+{written}linearize valid {" ".join(BITS)}
 wrdata {{dir}}/outputs.txt valid {" ".join(BITS)}
 .endc
 .end
 """
 
 
-def read_outputs(path):
-    """Rows of (time, valid, dout0 .. dout9) from ngspice's wrdata, which repeats time before each column."""
+def read_table(path, columns):
+    """Rows of (time, column 1 .. columns) from ngspice's wrdata, which repeats time before each column."""
     rows = []
     for line in Path(path).read_text().splitlines():
         fields = line.split()
         if not fields:
             continue
-        if len(fields) != 22:
-            raise ValueError(f"expected 22 columns in {path}, got {len(fields)}: {line!r}")
+        if len(fields) != 2 * columns:
+            raise ValueError(f"expected {2 * columns} columns in {path}, got {len(fields)}: {line!r}")
         values = [float(field) for field in fields]
         rows.append((values[0], *values[1::2]))
     if not rows:
         raise ValueError(f"no samples in {path}")
     return rows
+
+
+def read_outputs(path):
+    """Rows of (time, valid, dout0 .. dout9)."""
+    return read_table(path, 1 + len(BITS))
 
 
 def first_code(rows, vdd, period):
@@ -106,19 +116,26 @@ def code_error(code, vin):
     return abs(code - loop_code(vin))
 
 
+def run_deck(text, work, name, written):
+    """Runs one deck in the work folder and returns what it printed; a failed run, or one that
+    wrote none of its files, exits non-zero with the tail of its log."""
+    (work / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, capture_output=True, text=True)
+    (work / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or not all((work / file).exists() for file in written):
+        print(done.stdout[-3000:] + done.stderr[-3000:])
+        sys.exit(f"the {name} run failed")
+    return done.stdout
+
+
 def main():
     vin = float(os.environ["SIGNOFF_VIN"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     period = 1 / float(os.environ["SIGNOFF_FCLK"])
     work = Path(os.environ["SIGNOFF_DIR"])
     text = deck(vin, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ROOT, period).replace("{dir}", str(work))
-    (work / "conv.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "conv.sp"], cwd=work, capture_output=True, text=True)
-    (work / "conv.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or not (work / "outputs.txt").exists():
-        print(done.stdout[-3000:] + done.stderr[-3000:])
-        sys.exit("the converter run failed")
-    for line in done.stdout.splitlines():
+    out = run_deck(text, work, "conv", ["outputs.txt"])
+    for line in out.splitlines():
         if line.startswith(("supply_start_ua =", "vref_mv =")):
             print(line)
     rise, code = first_code(read_outputs(work / "outputs.txt"), vdd, period)

@@ -10,7 +10,18 @@ Stage offset: one pass of SHA and MDAC at Vin = 0 with D = 0
 .param dl=1
 
 VDD vdd 0 {vdd}
+
+* The converter's reset inverter, clock generator, bias, SHA and MDAC, in the converter's order:
+* mismatch draws follow the order of instances, so a seed gives these blocks the same draws here
+* as in the converter run at Vin = 0 (conv_offset) that this figure is compared with.
+XMRP rst rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRN rst rst_n 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCLK clk p1 p1b p1e p1eb p2 p2b p2e p2eb pc vdd 0 clkgen
 XBIAS vdd 0 ib_sha ib_mdac bias_beta
+XSHA vinp vinn resp resn xp xn vcm p1 p1b p1e p1eb p2 p2b samp rst ib_sha vdd 0 sha
+XMDAC xp xn resp resn resp resn cmm cmm vrefp vrefn vcm selp selpb seln selnb selz selzb
++ p1 p1b p2 p2b p2e p2eb pc pcc ib_mdac rst vdd 0 mdac_core
+XSEL hip hin lop lon p1 p1b rst selp selpb seln selnb selz selzb vdd 0 refsel
 
 * references and common mode through their source impedance
 VREFP refp_s 0 {vrefp}
@@ -29,8 +40,8 @@ RINN inn_s vinn {rs_in}
 * two reset periods, the sampling p1, the p2 that the MDAC samples in, then the amplifying p1
 VCLK clk_s 0 pulse({vdd} 0 {period/2} {tedge} {tedge} {period/2 - tedge} {period})
 RCLK clk_s clk {rs_clk}
-VRST rst_s 0 pwl(0 {vdd} {1.25*period} {vdd} {1.25*period+tedge} 0)
-RRST rst_s rst {rs_clk}
+VRST rst_s 0 pwl(0 0 {1.25*period} 0 {1.25*period+tedge} {vdd})
+RRST rst_s rst_n {rs_clk}
 VSAMP samp_s 0 pwl(0 {vdd} {2.7*period} {vdd} {2.7*period+tedge} 0)
 RSAMP samp_s samp {rs_clk}
 
@@ -40,11 +51,6 @@ VHIN hin 0 {(1-dh)*vdd}
 VLOP lop 0 {dl*vdd}
 VLON lon 0 {(1-dl)*vdd}
 
-XCLK clk p1 p1b p1e p1eb p2 p2b p2e p2eb pc vdd 0 clkgen
-XSEL hip hin lop lon p1 p1b rst selp selpb seln selnb selz selzb vdd 0 refsel
-XSHA vinp vinn resp resn xp xn vcm p1 p1b p1e p1eb p2 p2b samp rst ib_sha vdd 0 sha
-XMDAC xp xn resp resn resp resn cmm cmm vrefp vrefn vcm selp selpb seln selnb selz selzb
-+ p1 p1b p2 p2b p2e p2eb pc pcc ib_mdac rst vdd 0 mdac_core
 
 * two comparators' clock inputs at the far end of the route
 CPCC pcc 0 30f

@@ -48,6 +48,11 @@ The logic is clocked by p2 rising. A conversion takes 11 periods, and conversion
 
 For an ideal stage the code is floor(Vin/LSB + 512) with LSB = 2 x VREF / 1024 = 0.977 mV, except that inputs within about 0.12 mV below a code edge may read one code high (the loop's transfer lies 0 to +1 LSB above the ideal one, tests/test_ideal.py). The converter run matches the ideal loop's code on all ten inputs at all five corners (run: conv).
 
+Offset
+------
+
+Both amplifiers store their offsets, so what is left is charge injection and the mismatch of the switches and capacitors. The stage's one-pass residue at Vin = 0 with D = 0 is the converter's input-referred offset, because the loop adds the stage's offset with weights 1, 1/2, 1/4 and so on. Over 30 fixed seeds at typical its mean +- 3 sigma lies within -0.21 to +0.17 mV (run: offset). The whole converter at Vin = 0 on the first three of those seeds reads the same first residue to within 0.018 mV (run: conv_offset), so the stage bench stands for the converter. Its code is 512 on all three; on the seed with vos_mv = -0.128 mV the ideal loop fed that offset gives 511, since 1024 x 0.128 mV lies just past the 125 mV threshold of the last decision while the converter's own eleventh sample, -103 mV, does not.
+
 Design notes
 ------------
 

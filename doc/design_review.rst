@@ -21,7 +21,7 @@ The architecture was reviewed before design work, then twice more after it was a
      - offset budget does not close and the loop doubles offset
      - serious
      - offset storage in both OTAs (SHA in p1, MDAC in p2); the row holds the whole one-pass residue
-     - offset bench, 30 fixed seeds, prints vos_mv (the residue at Vin = 0 with D = 0) and vos_pass_mv beside it. The converter run at Vin = 0 on the same seed is not built yet (pending)
+     - offset bench, 30 fixed seeds, prints vos_mv (the residue at Vin = 0 with D = 0) and vos_pass_mv beside it; conv_offset runs the converter at Vin = 0 on the first three of those seeds and compares its first residue with vos_mv (rows converter_offset and converter_offset_code)
    * - R3
      - MDAC OTA open loop while sampling, so p1 starts from a rail
      - serious

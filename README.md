@@ -40,7 +40,7 @@ All figures are from `signoff run signoff/badc_cyclic10.toml` on the schematic, 
 | MDAC settling error at 350 ns | <= 0.49 mV | 0.005 mV | 0.077 mV (ss_cold) | schematic | mdac_settle |
 | Gain-of-two ratio error | <= 0.05% | 0.023% | 0.027% (ff_hot) | schematic | mdac_ratio |
 | Residue error from the clock route | <= 0.12 mV | 0 mV | 0 mV | schematic, estimated equal coupling | mdac_coupling |
-| Offset, mean +- 3 sigma, 30 seeds | within +-3 mV | -0.21 to +0.22 mV | (tt only) | schematic | offset |
+| Offset, mean +- 3 sigma, 30 seeds | within +-3 mV | -0.21 to +0.17 mV | (tt only) | schematic | offset |
 | Supply power at 100 kS/s | <= 0.6 mW | 0.258 mW | (tt only) | schematic | power |
 | Code error, ten inputs, typical | <= 2 LSB | 0 LSB | | schematic | conv |
 | Code error, ten inputs | <= 2 LSB | 0 LSB | 0 LSB | schematic | conv |
@@ -69,6 +69,10 @@ The project adds rows of its own for the parts that the specification's rows res
 | Ladder current | <= 1 uA | 0.59 uA | 0.69 uA (ff_cold) | comparator |
 | Reference decode errors | 0 | 0 | 0 | refsel |
 | Code error with x within 3 mV of a threshold | <= 2 LSB | | 1 LSB (ff_hot, -0.128 V) | conv at ss_cold and ff_hot |
+| Converter's first residue at Vin = 0 against the offset bench's vos_mv, same seed, 3 seeds | <= 0.1 mV | 0.018 mV, worst of 3 | (tt only) | conv_offset |
+| Converter's code at Vin = 0 against the ideal loop fed vos_mv, 3 seeds | <= 1 LSB | 1 LSB (512 against 511 at vos_mv = -0.128 mV) | (tt only) | conv_offset |
+
+conv_offset runs benches/offset.sp and the whole converter at Vin = 0 on one seed. Both instantiate the reset inverter, clock generator, bias, SHA and MDAC first and in the same order, and the kit's mismatch draws follow the order of instances, so those blocks get the same draws in both runs.
 
 The clock-coupling figure is 0 because the schematic carries the same estimated 20 aF from the route to each summing node, so the kick is common mode (the run prints it as cm_kick_uv). The drawn core has to show the real imbalance. The first VALID after the supply ramp comes at 25.5 us with code 665 at 0.15 V (run: power), and the reference seen at the MDAC is 499.87 mV (run: conv at 0.15 V, tt).
 
@@ -85,6 +89,7 @@ signoff runs the benches in parallel. On a clean clone with 8 cores, .ci/run too
 | sha_loop, mdac_loop | 16 s, 13 s | 15 s, 12 s | 16 s, 12 s | 17 s, 14 s | 6 s, 4 s |
 | clkgen | 11 s | 11 s | 11 s | 11 s | 11 s |
 | offset, each of 30 seeds | 14 s (18 s at most) | | | | |
+| conv_offset, each of 3 seeds (offset deck, then converter) | 155 s (15 s and 140 s) | | | | |
 | power | 266 s | | | | |
 | sha_ota, mdac_ota, mdac_ratio, bias_start, refsel | 1 to 4 s each | | | | |
 | logic_tb, logic_reset, logic_flow (no corners) | 5 s, 1 s, 147 s | | | | |
