@@ -1,6 +1,7 @@
 * mdac_ota: open-loop DC gain of ota_fc in the MDAC amplification configuration
 
 .param vod=0
+.param rshort=1e15
 
 * Supplies, references and bias
 vdd vdd 0 {vdd}
@@ -40,6 +41,10 @@ xcl_p vcm outp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xcl_n vcm outn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 cwire_p outp 0 0.3p
 cwire_n outn 0 0.3p
+
+* Output short for the transconductance run, open (1e15 ohm) for the gain runs
+vsense outp short_p 0
+rshort short_p outn {rshort}
 
 * DC point fixture
 * The inductors close each output on its input at DC only, shifted by half the output offset,
@@ -89,6 +94,16 @@ foreach offset -0.5 -0.25 0 0.25 0.5
   end
 end
 echo "gain_db = $&worst"
+
+* gm of the input pair at vod = 0: with the outputs shorted, the short carries gm x vid / 2
+destroy all
+alterparam vod = 0
+alterparam rshort = 1e-3
+reset
+ac lin 1 1 1
+let gm = 2 * mag(i(vsense)) / mag(v(inp) - v(inn))
+let gm_us = gm * 1e6
+echo "gm_us = $&gm_us"
 .endc
 
 .end

@@ -56,7 +56,7 @@ Both amplifiers store their offsets, so what is left is charge injection and the
 Design notes
 ------------
 
-Both amplifiers are folded cascodes with switched-capacitor common-mode feedback, 12 uA a side in the input pair, with 0.6 pF across the outputs to set the crossover in the unity-gain phases. The MDAC's capacitors are 2 + 2 units of 250 fF cap_mim_m3_1 a side, in an array with dummy units and a grounded fence, and the comparator clock runs past it under a shield.
+Both amplifiers are folded cascodes with switched-capacitor common-mode feedback, 12 uA a side in the input pair for a gm of 174 to 228 uS over the corners (run: mdac_ota), with 0.6 pF across the outputs to set the crossover in the unity-gain phases. The MDAC's capacitors are 2 + 2 units of 250 fF cap_mim_m3_1 a side, in an array with dummy units and a grounded fence, and the comparator clock runs past it under a shield.
 
 Every switch that passes a mid-rail signal has its bodies on its signal terminal (the nfets in deep n-well). With the bodies on the rails such a switch passes about 450 kohm per um of gate at 0.9 V at the slow corner, cold, at 1.7 V (a hand run of one transmission gate, not a committed bench), which stalled settling and cost the loops their phase margin (runs: mdac_settle, sha_loop and mdac_loop at ss_cold before the change). The offset-storage switches are the exception: their bodies follow the output only while they are on and go to the rails when they open, because a body left on the output puts its junction between summing node and output and costs 0.6% of gain a pass (run: conv at 0.45 V, which read 969 against 972 before the change).
 

@@ -30,8 +30,8 @@ The architecture was reviewed before design work, then twice more after it was a
    * - R4
      - MDAC load and feedback factor understated, tau near 60 ns
      - serious
-     - input pair of 20 uA a side with gm of 150 uS or more at ss_cold (ota_fc gives 385 uS there)
-     - mdac_settle at every corner prints tau_ns and slew_ns beside error_mv
+     - input pair sized for gm of 150 uS or more at every corner: 12 uA a side at gm/ID 17 gives 196 uS at tt and 174 uS at ff_hot, the lowest
+     - mdac_ota prints gm_us at every corner (row mdac_gm, min 150 uS); mdac_settle at every corner prints tau_ns and slew_ns beside error_mv
    * - R5
      - CI time does not fit
      - serious

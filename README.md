@@ -65,6 +65,7 @@ The project adds rows of its own for the parts that the specification's rows res
 | p1e ahead of p1 | 1 to 2 ns | 1.42 ns | 1.15 ns (ff_cold) | clkgen |
 | p2e ahead of p2 | 6 to 10 ns | 7.79 ns | 6.37 ns (ff_cold) | clkgen |
 | pc rising ahead of p2 falling | >= 6 ns | 7.86 ns | 6.38 ns (ff_cold) | clkgen |
+| MDAC amplifier input-pair gm | >= 150 uS | 196 uS | 174 uS (ff_hot) | mdac_ota |
 | Comparator decision at 1 mV | <= 5 ns | 0.89 ns | 1.31 ns (ss_cold) | comparator |
 | Ladder current | <= 1 uA | 0.59 uA | 0.69 uA (ff_cold) | comparator |
 | Reference decode errors | 0 | 0 | 0 | refsel |
