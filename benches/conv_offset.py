@@ -4,8 +4,9 @@ The offset bench prints vos_mv, the one-pass residue at Vin = 0 with D = 0 from 
 alone. Here the same seed runs that deck and the whole converter at Vin = 0. Both instantiate the
 reset inverter, clock generator, bias, SHA and MDAC first and in the same order, so the seed gives
 those blocks the same mismatch draws in both. The converter's own first residue, read as the offset
-bench reads it (5 ns before the amplifying p1 ends), must then equal vos_mv, and the code must be
-the ideal loop's code for an input of vos_mv, give or take the last decision, which sees about
+bench reads it (5 ns before the amplifying p1 ends), then differs from vos_mv only by what the
+converter adds to the stage (the comparators' kick and the estimated routes). The code must be the
+ideal loop's code for an input of vos_mv, give or take the last decision, which sees about
 1024 x vos_mv against a 125 mV threshold: last_sample_mv is the converter's own eleventh sample.
 """
 

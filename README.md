@@ -79,7 +79,7 @@ The clock-coupling figure is 0 because the schematic carries the same estimated 
 
 ## CI time
 
-signoff runs the benches in parallel. On a clean clone with 8 cores, .ci/run took 24.5 minutes, almost all of it `signoff run`. Each bench's time for one run:
+signoff runs the benches in parallel. On a clean clone with 8 cores and an empty HOME, .ci/run took 25.1 minutes (the clone of the commit that added conv_offset and the gm row), almost all of it `signoff run`. Each bench's time for one run:
 
 | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
