@@ -3,7 +3,8 @@
 .subckt refladder vrefp vrefn thp thn
 
 * eight equal segments, 300 squares each
-* About 790 kohm in all at tt, so the ladder draws well under 1 uA even at res low and -40 C.
+* About 845 kohm in all at tt (0.59 uA from 0.5 V in the comparator bench), so the ladder draws
+* well under 1 uA even at res low and -40 C (0.69 uA at ff_cold).
 XR8 vrefp tap7 vrefn sky130_fd_pr__res_high_po_0p35 l=105
 XR7 tap7 tap6 vrefn sky130_fd_pr__res_high_po_0p35 l=105
 XR6 tap6 thp vrefn sky130_fd_pr__res_high_po_0p35 l=105

@@ -60,7 +60,7 @@ The architecture was reviewed before design work, then twice more after it was a
    * - R10
      - ladder loads the references
      - minor
-     - 8 x res_high_po_0p35 of about 790 kohm in all, 0.52 to 0.69 uA
+     - 8 x res_high_po_0p35 of about 845 kohm in all at tt, drawing 0.52 to 0.69 uA over the corners
      - comparator bench prints ladder_ua (row ladder_current); conv prints vref_mv at the MDAC
    * - R11
      - residue reaches +-VREF
