@@ -19,7 +19,8 @@ CTPN sumn vss 4f
 
 * Every switch that passes a mid-rail signal has its body on its signal terminal (nfet in
 * deep n-well). With the body on a rail a 1 um gate passes 450 kohm at 0.9 V at ss_cold and
-* 1.7 V, which stalled settling and cost phase margin; body-tied it passes 23 kohm.
+* 1.7 V, which stalled settling and cost phase margin; body-tied it passes 23 kohm (both from a
+* hand run of one transmission gate, not a committed bench).
 
 * input switches, VIN in the p1 of cycle 0 through rs_in
 XMINP vinp gin bpp vinp sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
