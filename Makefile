@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all test pytest signoff pending demo
+.PHONY: all test pytest signoff pending demo crosscorners
 
 RTL := rtl/badc_seq.sv rtl/badc_correct.sv rtl/badc_logic.sv
 
@@ -32,3 +32,7 @@ pending:
 # the ten DC inputs through the transistor converter at the typical corner, in parallel
 demo: all
 	signoff sim signoff/badc_cyclic10.toml conv --corner tt | grep -E '^conv tt' | sed -E 's/.*vin=([-0-9.]+):.*code=([0-9]+), ideal_code=([0-9]+).*/vin = \1 V  code = \2  ideal = \3/'
+
+# each block's shortest bench where the ranges cross, outside CI (results in doc/crosscorners.rst)
+crosscorners: all
+	signoff run crosscorners/badc_cyclic10_cross.toml

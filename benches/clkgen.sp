@@ -66,6 +66,9 @@ echo "gap_max_ns = $&gap_max_ns"
 echo "p1e_lead_ns = $&p1e_lead_ns"
 echo "p2e_lead_ns = $&p2e_lead_ns"
 echo "pc_margin_ns = $&pc_margin_ns"
+* pc must rise only once p2e has let the MDAC's summing nodes go
+let pc_after_p2e_ns = 1e9 * (pc_rise - p2e_fall)
+echo "pc_after_p2e_ns = $&pc_after_p2e_ns"
 
 * rising edges of the early phases and pc against their phases
 * A positive figure means the early phase rises after its phase.

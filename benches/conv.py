@@ -10,25 +10,58 @@ sys.path.insert(0, str(ROOT))
 
 from model.ideal import loop_code  # noqa: E402
 
-PERIODS = 30
+PERIODS = 32
 RESET_PERIODS = 2
 BITS = [f"dout{k}" for k in range(10)]
+CLOCK_PROBES = ("v(xadc.p2e)", "v(xadc.pc)")
 
 
-def deck(vin, header, netlist, root, period, probes=()):
+def input_sources(vin):
+    """VINP and VINN about vcm: a DC input, or a list of (time, vin) steps with tedge edges."""
+    if isinstance(vin, (int, float)):
+        return f"VINP inp 0 {{vcm + {vin}/2}}\nVINN inn 0 {{vcm - {vin}/2}}"
+    if not vin or vin[0][0] != 0:
+        raise ValueError("an input schedule starts at time 0")
+    points = {"p": [], "n": []}
+    level = None
+    for time, value in vin:
+        for side, sign in (("p", "+"), ("n", "-")):
+            if level is not None:
+                points[side].append(f"{{{time:.6e}}} {{vcm {sign} ({level})/2}}")
+            start = f"{{{time:.6e} + tedge}}" if level is not None else "0"
+            points[side].append(f"{start} {{vcm {sign} ({value})/2}}")
+        level = value
+    return (f"VINP inp 0 pwl({' '.join(points['p'])})\n"
+            f"VINN inn 0 pwl({' '.join(points['n'])})")
+
+
+def clock_source(periods, stop=None):
+    """CLK through rs_clk: free-running, or held high (p1) from the rising edge of period `stop`."""
+    if stop is None:
+        return "VCLK clk_src 0 pulse(0 {vdd} {period/2} {tedge} {tedge} {period/2 - tedge} {period})"
+    points = ["0 0"]
+    for k in range(stop):
+        points += [f"{{{k}*period + period/2}} 0", f"{{{k}*period + period/2 + tedge}} {{vdd}}",
+                   f"{{{k + 1}*period}} {{vdd}}", f"{{{k + 1}*period + tedge}} 0"]
+    points += [f"{{{stop}*period + period/2}} 0", f"{{{stop}*period + period/2 + tedge}} {{vdd}}"]
+    return f"VCLK clk_src 0 pwl({' '.join(points)})"
+
+
+def deck(vin, header, netlist, root, period, probes=(), periods=PERIODS, clock_stop=None):
     """The run's deck: the top level between real sources, reset released after two periods.
 
-    probes: inner vectors written unresampled to {dir}/probes.txt, for benches that read the stage.
+    vin: a DC input or an input schedule (input_sources). probes: inner vectors written
+    unresampled to {dir}/probes.txt, for benches that read the stage.
     """
     saved = "".join(f"{probe} " for probe in probes)
     written = f"wrdata {{dir}}/probes.txt {saved.strip()}\n" if probes else ""
-    return f"""badc_cyclic10 converter run at vin = {vin}
+    title = vin if isinstance(vin, (int, float)) else "a schedule"
+    return f"""badc_cyclic10 converter run at vin = {title}
 .include {header}
 .include {netlist}
 .include {root}/cells/sha.sp
 .include {root}/cells/badc_cyclic10.sp
 .model badc_logic_cosim d_cosim simulation="ivlng" sim_args=["{root}/build/badc_logic.vvp"]
-.param vin={vin}
 .param period={{1/fclk}}
 
 * supply and references through their source impedance
@@ -41,13 +74,12 @@ VCM cm 0 {{vcm}}
 RCM cm vcm {{rs_ref}}
 
 * differential input about vcm
-VINP inp 0 {{vcm + vin/2}}
+{input_sources(vin)}
 RINP inp vinp {{rs_in}}
-VINN inn 0 {{vcm - vin/2}}
 RINN inn vinn {{rs_in}}
 
 * clock and reset
-VCLK clk_src 0 pulse(0 {{vdd}} {{period/2}} {{tedge}} {{tedge}} {{period/2 - tedge}} {{period}})
+{clock_source(periods, clock_stop)}
 RCLK clk_src clk {{rs_clk}}
 VRST rst_src 0 pwl(0 0 {{{RESET_PERIODS}*period + period/4}} 0 {{{RESET_PERIODS}*period + period/4 + tedge}} {{vdd}})
 RRST rst_src rst_n {{rs_clk}}
@@ -58,12 +90,12 @@ CVALID valid 0 20f
 
 .control
 save {saved}valid {" ".join(BITS)} i(VDD) vrefp vrefn
-tran 2n {PERIODS * period:.6e}
+tran 2n {periods * period:.6e}
 meas tran supply_start_ua find i(VDD) at=20n
 let supply_start_ua = -supply_start_ua * 1e6
 echo "supply_start_ua = $&supply_start_ua"
 let vref_diff = v(vrefp) - v(vrefn)
-meas tran vref_at_mdac avg vref_diff from={(PERIODS - 11) * period:.6e} to={PERIODS * period:.6e}
+meas tran vref_at_mdac avg vref_diff from={(periods - 11) * period:.6e} to={periods * period:.6e}
 let vref_mv = vref_at_mdac * 1000
 echo "vref_mv = $&vref_mv"
 {written}linearize valid {" ".join(BITS)}
@@ -94,21 +126,45 @@ def read_outputs(path):
     return read_table(path, 1 + len(BITS))
 
 
+def valid_codes(rows, vdd, period):
+    """(time, code) for every VALID rising edge, DOUT read half a period after each."""
+    threshold = vdd / 2
+    rises = [row[0] for previous, row in zip(rows, rows[1:]) if previous[1] < threshold <= row[1]]
+    if not rises:
+        raise ValueError("VALID never rose")
+    found = []
+    for rise in rises:
+        row = next((row for row in rows if row[0] >= rise + period / 2), None)
+        if row is None:
+            raise ValueError("the run ended before DOUT could be read after VALID rose")
+        bits = [1 if value > threshold else 0 for value in row[2:]]
+        found.append((rise, sum(bit << k for k, bit in enumerate(bits))))
+    return found
+
+
 def first_code(rows, vdd, period):
     """Time of the first VALID rising edge and DOUT read half a period after it."""
-    threshold = vdd / 2
-    rise = None
+    return valid_codes(rows, vdd, period)[0]
+
+
+def crossings(rows, column, level, rising):
+    """Times at which a column of rows crosses level, interpolated between samples."""
+    found = []
     for previous, row in zip(rows, rows[1:]):
-        if previous[1] < threshold <= row[1]:
-            rise = row[0]
-            break
-    if rise is None:
-        raise ValueError("VALID never rose")
-    for row in rows:
-        if row[0] >= rise + period / 2:
-            bits = [1 if value > threshold else 0 for value in row[2:]]
-            return rise, sum(bit << k for k, bit in enumerate(bits))
-    raise ValueError("the run ended before DOUT could be read after VALID rose")
+        before, after = previous[column] - level, row[column] - level
+        if (before < 0 <= after) if rising else (before >= 0 > after):
+            found.append(previous[0] + (row[0] - previous[0]) * before / (before - after))
+    return found
+
+
+def pc_after_p2e(rows, vdd):
+    """Least time from p2e falling to the nearest pc rising, over the run (rows: time, p2e, pc).
+    Negative when pc rises first."""
+    falls = crossings(rows, 1, vdd / 2, rising=False)
+    rises = crossings(rows, 2, vdd / 2, rising=True)
+    if not falls or not rises:
+        raise ValueError("p2e never fell or pc never rose")
+    return min(min(rises, key=lambda rise: abs(rise - fall)) - fall for fall in falls)
 
 
 def code_error(code, vin):
@@ -133,12 +189,14 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     period = 1 / float(os.environ["SIGNOFF_FCLK"])
     work = Path(os.environ["SIGNOFF_DIR"])
-    text = deck(vin, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ROOT, period).replace("{dir}", str(work))
-    out = run_deck(text, work, "conv", ["outputs.txt"])
+    text = deck(vin, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ROOT, period,
+                CLOCK_PROBES).replace("{dir}", str(work))
+    out = run_deck(text, work, "conv", ["outputs.txt", "probes.txt"])
     for line in out.splitlines():
         if line.startswith(("supply_start_ua =", "vref_mv =")):
             print(line)
     rise, code = first_code(read_outputs(work / "outputs.txt"), vdd, period)
+    print(f"pc_after_p2e_ns = {pc_after_p2e(read_table(work / 'probes.txt', 2), vdd) * 1e9:.4f}")
     print(f"valid_us = {rise * 1e6:.4f}")
     print(f"code = {code}")
     print(f"ideal_code = {loop_code(vin)}")

@@ -61,7 +61,7 @@ set worst_start = 0
 set worst_tau = 0
 set worst_slew = 0
 set first_supply = 0
-foreach x 0.127 -0.127 0.123 -0.123 0.25 -0.25
+foreach x 0.127 -0.127 0.123 -0.123 0.25 -0.25 0.5 -0.5
   alterparam xin = $x
   let xv = $x
   if xv > 0.125

@@ -7,8 +7,12 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vcm_source vcm_ideal 0 {vcm}
 rcm vcm_ideal vcm {rs_ref}
-vbias_supply bias_supply 0 {vdd}
-ibias bias_supply ibias 5u
+
+* bias from the converter's own generator, whose other output feeds a copy of the OTA's
+* reference diode
+XBIAS vdd vss ib_out ib_spare bias_beta
+vbias_sense ib_out ibias 0
+XMSPARE ib_spare ib_spare vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * Hold phase levels
 vp1 p1_drive 0 0
@@ -55,6 +59,10 @@ lcm_fix cm_fix cmo 1e12
 
 .control
 set num_threads=1
+op
+let bias_ua = 1e6 * i(vbias_sense)
+echo "bias_ua = $&bias_ua"
+destroy all
 let worst = 1000
 foreach offset -0.5 -0.25 0 0.25 0.5
   destroy all

@@ -147,3 +147,88 @@ The architecture was reviewed before design work, then twice more after it was a
      - minor
      - such figures are listed in the bench's as_printed after their unit is checked
      - signoff/badc_cyclic10.toml
+   * - R28
+     - the conversion after +0.8 V codes -0.45 V as 89 against 51 (tt): residue switch junctions forward-biased against the bottom plates while the SHA samples VIN
+     - serious
+     - every switch of sha_sc and mdac_core whose body is on its signal takes the body to its rail while open
+     - over_range at every corner (rows over_range_recovery, over_range_clip, over_range_wrap); it also prints the droop of a held residue over one conversion
+   * - R29
+     - about 0.1 fF is left between each output and its summing node once the core is drawn
+     - serious
+     - storage pair at the OTA's input, a grounded shield between smp and fbp
+     - mdac_ratio on the extracted core (layout not assembled, pending)
+   * - R30
+     - the drawn core cannot pass LVS with estimated elements and a two-port clock route
+     - serious
+     - estimates leave the drawn cell, the route becomes one port, the deep n-well pockets are floorplanned and mirrored
+     - LVS in the analog configuration (layout not assembled, pending)
+   * - R31
+     - the settling bench's full-scale case had a zero residue
+     - minor
+     - cases x = +-0.5 V with D = +-1 added
+     - mdac_settle
+   * - R32
+     - pc crossed mid-rail 0.07 ns before p2e fell (tt)
+     - minor
+     - pc taken from p2e through one gate of its own
+     - clkgen prints pc_after_p2e_ns (row pc_after_p2e at every corner)
+   * - R33
+     - the ratio row covers the MDAC alone, while each pass carries the SHA's hold gain too
+     - minor
+     - the model takes the SHA's gain from a bench of its own
+     - model not built (pending)
+   * - R34
+     - the OTA gain benches used an ideal 5 uA bias
+     - minor
+     - sha_ota and mdac_ota take their bias from bias_beta and print it
+     - sha_ota, mdac_ota (bias_ua)
+   * - R35
+     - RST_N released the flip-flops with nothing timing it against p2
+     - minor
+     - two-stage reset synchronizer clocked by p2
+     - logic_reset, with releases 0.5 ns before and after a p2 edge
+   * - R36
+     - with the synchronizer the flagged code fell after the end of the converter run
+     - serious
+     - conv runs 32 periods
+     - conv prints valid_us at every corner
+   * - R37
+     - a fault that patches a layout script ran against the old layout
+     - serious
+     - faults on drawn cells carry build = "make layout"
+     - layout not assembled (pending)
+   * - R38
+     - a shield gap beside dummies and fences cannot be seen by the extraction
+     - serious
+     - the floorplan fixes where the summing-node routes meet the clock route under the shield
+     - shield_gap fault (layout not assembled, pending)
+   * - R39
+     - CI would take about 56 minutes
+     - serious
+     - conv's model half runs short decks only, the over-range cases run as one transient per corner
+     - bench times in the README
+   * - R40
+     - the over-range miss was seen a little over full scale
+     - minor
+     - the over-range run includes +-0.6 V
+     - over_range
+   * - R41
+     - the pc order was held on clkgen's bench alone, with estimated loads
+     - minor
+     - the converter run prints the same order
+     - conv prints pc_after_p2e_ns
+   * - R42
+     - the switch-body mend changes the core's device list
+     - minor
+     - the mend landed before the core is drawn
+     - cells/sha_sc.sp, cells/mdac_core.sp
+   * - R43
+     - under cf_one_unit the residues leave the range and the settling fit has no step
+     - minor
+     - the model saturates its residues
+     - model not built (pending)
+   * - R44
+     - cross-corners cannot set res and cap through signoff sim --at, and CI runs every configuration in signoff/
+     - minor
+     - a configuration of their own, crosscorners/badc_cyclic10_cross.toml, run by make crosscorners
+     - doc/crosscorners.rst

@@ -86,3 +86,8 @@ sha_sc, mdac_core: gain lost through the storage switches' bodies
 -----------------------------------------------------------------
 
 With the storage switches' bodies tied to the output, the converter run gave 55 and 969 at -0.45 and 0.45 V against 51 and 972 at every corner, and mdac_ratio read 0.37 to 0.42%. The SHA held 0.447 V after sampling 0.45 V, a loss of 0.64% on every pass. The switch junctions to the body put a few fF between summing node and output, which carries no sampled charge and sits beside the 1 pF (SHA) or Cf (MDAC) in the next phase. The storage switches' bodies now follow the output only while the switch is on and are tied to the rails when it opens, and the same runs give 51 and 972 and a ratio error of 0.023%.
+
+clkgen: pc rising before p2e falling
+------------------------------------
+
+pc was the complement of p2e's early node through two inverters, while p2e itself came through three, so pc crossed mid-rail 0.07 ns before p2e fell at tt and the comparators could kick x while the MDAC still sampled it. Taking pc from p2e through three gates of its own put it 0.43 ns behind, but left the margin before p2 falls at 6.00 ns at ff_cold against the 6 ns row. pc now comes from p2e through one 0.8/1.6 um inverter, 0.40 ns behind p2e at tt and 0.33 ns at ff_cold, with a margin of 6.05 ns there.

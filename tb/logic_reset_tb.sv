@@ -50,6 +50,16 @@ module logic_reset_tb;
         hold_reset(2);
         run(30);
 
+        // releases half a nanosecond before and after a p2 rising edge
+        @(posedge clk);
+        hold_reset(2);
+        #(PERIOD - 0.5);
+        run(30);
+        @(posedge clk);
+        hold_reset(2);
+        #0.5;
+        run(30);
+
         $display("end %0.3f", $realtime);
         $finish;
     end

@@ -38,7 +38,9 @@ module logic_tb;
         cycle_with(0);
         inputs[3] = 1'b1;
 
-        // slot 10, then each stream from slot 0
+        // two edges through the reset synchronizer, slot 10, then each stream from slot 0
+        cycle_with(0);
+        cycle_with(0);
         cycle_with(0);
         conversion = 0;
         previous = 0;

@@ -25,6 +25,9 @@ module logic_vectors_tb;
         last_change = 0;
         inputs = 4'b0000; #1818;
         inputs[3] = 1'b1;
+        // two edges through the reset synchronizer, then slot 10
+        cycle_with(0);
+        cycle_with(0);
         cycle_with(0);
         conversion = 0;
         previous = 0;

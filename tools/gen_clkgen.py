@@ -65,7 +65,10 @@ L += drive("p1", "x1_n", (2, 4), "400 fF of switch gates")
 L += drive("p2", "x2_n", (2, 4), "400 fF of switch gates")
 L += drive("p1e", "e1_n", (1, 2), "150 fF of switch gates")
 L += drive("p2e", "e2_n", (1, 2), "150 fF of switch gates")
-L += ["", "* comparator clock", "* pc is the complement of p2e with its own buffer, so that comparator kickback stays off p2eb."]
-L += inv("pc_a", "e2_n", 0.42, 0.84) + inv("pc", "pc_a", 0.6, 1.2, note="two comparators, about 60 fF")
+L += ["", "* comparator clock",
+      "* pc is the complement of p2e through a gate of its own, so that it rises only after p2e has",
+      "* fallen at every corner, and comparator kickback stays off p2eb. One gate keeps the margin",
+      "* before p2 falls, which is 6.0 ns at ff_cold with three."]
+L += inv("pc", "p2e", 0.8, 1.6, note="two comparators, about 60 fF")
 L += ["", ".ends clkgen"]
 open(Path(__file__).resolve().parent.parent / "cells" / "clkgen.sp", "w").write("\n".join(L) + "\n")
