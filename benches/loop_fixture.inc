@@ -81,8 +81,8 @@ rselzb selzb_drive selzb {rs_clk}
 
 * Sub-ADC on the SHA output
 xladder vrefp vrefn thh thl refladder
-xhigh xp xn thh thl pcc high_p high_n vdd vss comparator
-xlow xp xn thl thh pcc low_p low_n vdd vss comparator
+xhigh xp xn thh thl pc high_p high_n vdd vss comparator
+xlow xp xn thl thh pc low_p low_n vdd vss comparator
 
 * Routes between the SHA, the MDAC and the comparators, estimated
 cwire_xp xp vss 20f

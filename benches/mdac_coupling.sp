@@ -53,20 +53,19 @@ XMIN pcb pc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.
 * quiet
 XSHAQ vinp vinn resqp resqn xqp xqn vcm p1 p1b p1e p1eb p2 p2b samp rst ibsq vdd 0 sha
 XMDACQ xqp xqn resqp resqn resqp resqn cmq cmq vrefp vrefn vcm selp selpb seln selnb selz selzb
-+ p1 p1b p2 p2b p2e p2eb 0 pccq ibmq rst vdd 0 mdac_core
-CPCQ pccq 0 30f
++ p1 p1b p2 p2b p2e p2eb 0 ibmq rst vdd 0 mdac_core
 
 * route rising at the sampling instant
 XSHAR vinp vinn resrp resrn xrp xrn vcm p1 p1b p1e p1eb p2 p2b samp rst ibsr vdd 0 sha
 XMDACR xrp xrn resrp resrn resrp resrn cmr cmr vrefp vrefn vcm selp selpb seln selnb selz selzb
-+ p1 p1b p2 p2b p2e p2eb pc pccr ibmr rst vdd 0 mdac_core
-CPCR pccr 0 30f
++ p1 p1b p2 p2b p2e p2eb pc ibmr rst vdd 0 mdac_core
+CPCR pc 0 30f
 
 * route falling at the sampling instant
 XSHAF vinp vinn resfp resfn xfp xfn vcm p1 p1b p1e p1eb p2 p2b samp rst ibsf vdd 0 sha
 XMDACF xfp xfn resfp resfn resfp resfn cmf cmf vrefp vrefn vcm selp selpb seln selnb selz selzb
-+ p1 p1b p2 p2b p2e p2eb pcb pccf ibmf rst vdd 0 mdac_core
-CPCF pccf 0 30f
++ p1 p1b p2 p2b p2e p2eb pcb ibmf rst vdd 0 mdac_core
+CPCF pcb 0 30f
 
 .control
 save v(resqp) v(resqn) v(resrp) v(resrn) v(resfp) v(resfn) v(p1) i(VDD)

@@ -8,7 +8,7 @@ xamp sump sumn xp xn sha_cm sha_cm p1 p2 p1b p2b rst vcm sha_bias vdd vss ota_fc
 
 * MDAC, amplifier outputs and CMFB cut from the rest of the stage
 xmdac xp xn mdac_p mdac_n resp resn mdac_cmo mdac_cmi vrefp vrefn vcm selp selpb seln selnb selz selzb
-+ p1 p1b p2 p2b p2e p2eb pc pcc mdac_bias rst vdd vss mdac_core
++ p1 p1b p2 p2b p2e p2eb pc mdac_bias rst vdd vss mdac_core
 
 * Differential cut
 vcut_p resp mdac_p dc 0 ac 0

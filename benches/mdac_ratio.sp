@@ -31,7 +31,7 @@ VOSN osn 0 {vcm}
 VSSP xs.smp 0 {vcm}
 VSSN xs.smn 0 {vcm}
 XS xsp xsn osp osn osp osn cms cms refp refn cm lo hi lo hi lo hi
-+ lo hi hi lo lo hi hi hi ibs lo vdd 0 mdac_core
++ lo hi hi lo lo hi hi ibs lo vdd 0 mdac_core
 
 * amplification state, output driven
 VXFP xfp 0 {vcm}
@@ -41,7 +41,7 @@ VOFN ofn 0 dc {vcm} ac -0.5
 VSFP xf.smp 0 {vcm}
 VSFN xf.smn 0 {vcm}
 XF xfp xfn ofp ofn ofp ofn cmf cmf refp refn cm hi lo lo hi lo hi
-+ hi lo lo hi lo hi hi hi ibf lo vdd 0 mdac_core
++ hi lo lo hi lo hi hi ibf lo vdd 0 mdac_core
 
 * amplification state with D = +1, references driven
 VXDP xdp 0 {vcm}
@@ -53,7 +53,7 @@ VRDN rdn 0 dc {vrefn} ac -0.5
 VSDP xd.smp 0 {vcm}
 VSDN xd.smn 0 {vcm}
 XD xdp xdn odp odn odp odn cmd cmd rdp rdn cm hi lo lo hi lo hi
-+ hi lo lo hi lo hi hi hi ibd lo vdd 0 mdac_core
++ hi lo lo hi lo hi hi ibd lo vdd 0 mdac_core
 
 .control
 ac lin 1 100k 100k

@@ -46,10 +46,10 @@ XCLK clk p1 p1b p1e p1eb p2 p2b p2e p2eb pc vdd 0 clkgen
 XSEL hip hin lop lon p1 p1b rst selp selpb seln selnb selz selzb vdd 0 refsel
 XSHA vinp vinn resp resn xp xn vcm p1 p1b p1e p1eb p2 p2b samp rst ib_sha vdd 0 sha
 XMDAC xp xn resp resn resp resn cmm cmm vrefp vrefn vcm selp selpb seln selnb selz selzb
-+ p1 p1b p2 p2b p2e p2eb pc pcc ib_mdac rst vdd 0 mdac_core
++ p1 p1b p2 p2b p2e p2eb pc ib_mdac rst vdd 0 mdac_core
 
 * two comparators' clock inputs at the far end of the route
-CPCC pcc 0 30f
+CPCC pc 0 30f
 
 .control
 save v(resp) v(resn) v(p1) i(VDD)

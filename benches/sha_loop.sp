@@ -18,7 +18,7 @@ icut_cm 0 amp_cmi dc 0 ac 0
 
 * MDAC in its own phase, loops closed
 xmdac xp xn resp resn resp resn mdac_cm mdac_cm vrefp vrefn vcm selp selpb seln selnb selz selzb
-+ p1 p1b p2 p2b p2e p2eb pc pcc mdac_bias rst vdd vss mdac_core
++ p1 p1b p2 p2b p2e p2eb pc mdac_bias rst vdd vss mdac_core
 
 * The switched-capacitor CMFB has no DC path, so an ideal loop holds each output common
 * mode at vcm in the operating point alone.

@@ -15,12 +15,12 @@ XBIAS VDD VSS ib_sha ib_mdac bias_beta
 * stage: SHA, MDAC with its outputs joined to the feedback nodes and its CM loop closed
 XSHA VINP VINN resp resn xp xn VCM p1 p1b p1e p1eb p2 p2b samp rst ib_sha VDD VSS sha
 XMDAC xp xn resp resn resp resn cmm cmm VREFP VREFN VCM selp selpb seln selnb selz selzb
-+ p1 p1b p2 p2b p2e p2eb pc pcc ib_mdac rst VDD VSS mdac_core
++ p1 p1b p2 p2b p2e p2eb pc ib_mdac rst VDD VSS mdac_core
 
 * sub-ADC, thresholds at +-VREF/4
 XLAD VREFP VREFN thh thl refladder
-XHI xp xn thh thl pcc hip hin VDD VSS comparator
-XLO xp xn thl thh pcc lop lon VDD VSS comparator
+XHI xp xn thh thl pc hip hin VDD VSS comparator
+XLO xp xn thl thh pc lop lon VDD VSS comparator
 XSEL hip hin lop lon p1 p1b rst selp selpb seln selnb selz selzb VDD VSS refsel
 
 * routes between the SHA, the MDAC and the comparators, estimated

@@ -1,6 +1,6 @@
 * mdac_core: 1.5-bit MDAC, flip-around with Cs = Cf = 2 x 250 fF per side, shielded array
 .subckt mdac_core inp inn outp outn fbp fbn cmo cmi vrefp vrefn vcm selp selpb seln selnb selz selzb
-+ p1 p1b p2 p2b p2e p2eb clkc_in clkc_out ibias rst vdd vss
++ p1 p1b p2 p2b p2e p2eb clkc ibias rst vdd vss
 
 * amplifier; outp falls as smp rises, so each output feeds back to the summing node of its own side
 XOTA smp smn outp outn cmo cmi p1 p2 p1b p2b rst vcm ibias vdd vss ota_fc
@@ -48,11 +48,9 @@ CWFN smn fbn 0.1f
 
 * comparator-clock route along the array edge under its shield, estimated coupling of
 * 20 aF to each summing node, equal on both halves; the layout replaces these figures
-RCLK clkc_in clkc_mid 20
-RCLK2 clkc_mid clkc_out 20
-CCLKS clkc_mid vss 15f
-CCLKP clkc_mid smp 20a
-CCLKN clkc_mid smn 20a
+CCLKS clkc vss 15f
+CCLKP clkc smp 20a
+CCLKN clkc smn 20a
 
 * Mid-rail switches have their body on the signal terminal while they conduct (nfet in deep
 * n-well), since a rail-tied body leaves them near off at ss_cold and 1.7 V. While open the body
