@@ -67,8 +67,21 @@ XMDACF xfp xfn resfp resfn resfp resfn cmf cmf vrefp vrefn vcm selp selpb seln s
 + p1 p1b p2 p2b p2e p2eb pcb ibmf rst vdd 0 mdac_core
 CPCF pcb 0 30f
 
+* Route capacitance: a fourth core held in p1 with D = 0, its route driven at 1 MHz, its
+* summing nodes, outputs and inputs held, so that each hold source carries only what the route
+* puts onto its summing node
+XBIASA vdd 0 ibsa ibma bias_beta
+XMSPA ibsa ibsa 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMDACA vcm vcm resap resan vcm vcm cma cma vrefp vrefn vcm 0 vdd 0 vdd vdd 0
++ vdd 0 0 vdd 0 vdd aroute ibma 0 vdd 0 mdac_core
+VAROUTE aroute 0 dc 0 ac 1
+VHOLDP xmdaca.smp hold_p 0
+VHOLDN xmdaca.smn hold_n 0
+VHOLDPS hold_p 0 {vcm}
+VHOLDNS hold_n 0 {vcm}
+
 .control
-save v(resqp) v(resqn) v(resrp) v(resrn) v(resfp) v(resfn) v(p1) i(VDD)
+save v(resqp) v(resqn) v(resrp) v(resrn) v(resfp) v(resfn) v(p1) i(VDD) i(VHOLDP) i(VHOLDN)
 tran 1n 3.4u
 meas tran supply_start find i(VDD) at=20n
 meas tran tp1 when v(p1)=0.9 fall=3
@@ -84,7 +97,7 @@ let kick = (v(resrp) + v(resrn) - v(resqp) - v(resqn)) / 2
 meas tran cm_kick find kick at=$&tread
 let cm_kick_uv = cm_kick * 1e6
 echo "cm_kick_uv = $&cm_kick_uv"
-let supply_start_ua = -supply_start * 1e6 / 3
+let supply_start_ua = -supply_start * 1e6 / 4
 let rise_mv = (vr - vq) * 1000
 let fall_mv = (vf - vq) * 1000
 let error_mv = abs(rise_mv)
@@ -97,5 +110,14 @@ echo "residue_mv = $&residue_mv"
 echo "rise_mv = $&rise_mv"
 echo "fall_mv = $&fall_mv"
 echo "error_mv = $&error_mv"
+
+destroy all
+ac lin 1 1meg 1meg
+let route_smp_af = 1e18 * mag(i(VHOLDP)) / (2 * pi * 1e6)
+let route_smn_af = 1e18 * mag(i(VHOLDN)) / (2 * pi * 1e6)
+let route_difference_af = abs(route_smp_af - route_smn_af)
+echo "route_smp_af = $&route_smp_af"
+echo "route_smn_af = $&route_smn_af"
+echo "route_difference_af = $&route_difference_af"
 .endc
 .end
