@@ -2,16 +2,20 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all test pytest signoff pending demo crosscorners
+.PHONY: all test pytest signoff pending demo crosscorners layout
 
 RTL := rtl/badc_seq.sv rtl/badc_correct.sv rtl/badc_logic.sv
 
-all: gmid/tables/nfet_01v8.csv build/badc_logic.vvp
+all: gmid/tables/nfet_01v8.csv build/badc_logic.vvp layout
 
 # the logic as d_cosim runs it inside the transistor converter
 build/badc_logic.vvp: $(RTL)
 	@mkdir -p build
 	iverilog -g2012 -o $@ $(RTL)
+
+# the drawn OTA and MDAC core, always redrawn so that a patched script is never missed
+layout:
+	$(PYTHON) layout/mdac_core.py
 
 gmid/tables/nfet_01v8.csv: gmid/gmid.sp gmid/generate.py
 	$(PYTHON) gmid/generate.py

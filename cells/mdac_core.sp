@@ -1,4 +1,5 @@
 * mdac_core: 1.5-bit MDAC, flip-around with Cs = Cf = 2 x 250 fF per side, shielded array
+* drawn by layout/mdac_core.py, whose extraction carries the wiring, fences, shields and clock route
 .subckt mdac_core inp inn outp outn fbp fbn cmo cmi vrefp vrefn vcm selp selpb seln selnb selz selzb
 + p1 p1b p2 p2b p2e p2eb clkc ibias rst vdd vss
 
@@ -32,25 +33,6 @@ XCD13 vss vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 XCD14 vss vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 XCD15 vss vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 XCD16 vss vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-
-* shield and fence parasitics, estimated a unit: met3 bottom plate 5 fF to the shield below,
-* met4 top plate and its route 1.5 fF to the fence; every unit sees the same surroundings
-CSBP csp vss 10f
-CFBP cfp vss 10f
-CSBN csn vss 10f
-CFBN cfn vss 10f
-CTOPP smp vss 6f
-CTOPN smn vss 6f
-
-* storage switch wiring from each output to its summing node, estimated; it adds to Cf
-CWFP smp fbp 0.1f
-CWFN smn fbn 0.1f
-
-* comparator-clock route along the array edge under its shield, estimated coupling of
-* 20 aF to each summing node, equal on both halves; the layout replaces these figures
-CCLKS clkc vss 15f
-CCLKP clkc smp 20a
-CCLKN clkc smn 20a
 
 * Mid-rail switches have their body on the signal terminal while they conduct (nfet in deep
 * n-well), since a rail-tied body leaves them near off at ss_cold and 1.7 V. While open the body

@@ -56,7 +56,7 @@ The architecture was reviewed before design work, then twice more after it was a
      - coupling bound loose
      - minor
      - layout target 25 aF; schematic carries 20 aF a side
-     - mdac_coupling at every corner on the schematic; on the extracted core once it is drawn (pending)
+     - mdac_coupling at every corner on the extracted core, with the route's capacitance to each summing node printed in aF
    * - R10
      - ladder loads the references
      - minor
@@ -136,7 +136,7 @@ The architecture was reviewed before design work, then twice more after it was a
      - a fault on a drawn cell must patch its layout as well
      - minor
      - rule kept for the layout
-     - layout not built (pending)
+     - cascode_length patches cells/ota_fc.sp and layout/ota_fc.py
    * - R26
      - rebuilt gm/ID tables never compared
      - minor
@@ -155,13 +155,13 @@ The architecture was reviewed before design work, then twice more after it was a
    * - R29
      - about 0.1 fF is left between each output and its summing node once the core is drawn
      - serious
-     - storage pair at the OTA's input, a grounded shield between smp and fbp
-     - mdac_ratio on the extracted core (layout not assembled, pending)
+     - storage pair at the switch half's inner edge with vss between sm and fb (0.04 fF extracted); the 0.21 fF that the OTA entry adds is restored by a csp plate under each smp stub
+     - mdac_ratio on the extracted core at every corner (row gain_ratio_error), and the core alone in signoff/badc_cyclic10_core.toml (row core_ratio)
    * - R30
      - the drawn core cannot pass LVS with estimated elements and a two-port clock route
      - serious
      - estimates leave the drawn cell, the route becomes one port, the deep n-well pockets are floorplanned and mirrored
-     - LVS in the analog configuration (layout not assembled, pending)
+     - DRC, LVS and extraction of ota_fc and mdac_core in signoff/badc_cyclic10_core.toml
    * - R31
      - the settling bench's full-scale case had a zero residue
      - minor
@@ -195,13 +195,13 @@ The architecture was reviewed before design work, then twice more after it was a
    * - R37
      - a fault that patches a layout script ran against the old layout
      - serious
-     - faults on drawn cells carry build = "make layout"
-     - layout not assembled (pending)
+     - faults on drawn cells carry build = "make layout", and each patch keeps the drawing connected
+     - faults cascode_length and shield_gap in signoff/badc_cyclic10.toml
    * - R38
      - a shield gap beside dummies and fences cannot be seen by the extraction
      - serious
-     - the floorplan fixes where the summing-node routes meet the clock route under the shield
-     - shield_gap fault (layout not assembled, pending)
+     - the summing-node routes cross the clock route under its met2 shield at x = +-20.7 um, mirrored
+     - fault shield_gap (3 um gap over the p crossing: 99.5 aF from the route to smp on the array alone, 0 aF clean), failing clock_coupling
    * - R39
      - CI would take about 56 minutes
      - serious

@@ -91,3 +91,13 @@ clkgen: pc rising before p2e falling
 ------------------------------------
 
 pc was the complement of p2e's early node through two inverters, while p2e itself came through three, so pc crossed mid-rail 0.07 ns before p2e fell at tt and the comparators could kick x while the MDAC still sampled it. Taking pc from p2e through three gates of its own put it 0.43 ns behind, but left the margin before p2 falls at 6.00 ns at ff_cold against the 6 ns row. pc now comes from p2e through one 0.8/1.6 um inverter, 0.40 ns behind p2e at tt and 0.33 ns at ff_cold, with a margin of 6.05 ns there.
+
+mdac_core: gain ratio missed at the fast corners once drawn
+-----------------------------------------------------------
+
+The first assembled core extracted 0.21 fF between outp and smp (0.18 fF on the n side), where the route from the summing node enters the OTA and crosses the output's riser, on top of 0.04 fF across each storage switch. All of it adds to C_fb, so mdac_ratio read -0.0447% at tt and -0.0515% at ff_hot against 0.05%. Moving the crossing up or down the OTA changed it by 11 aF at most. A csp plate now sits under each smp stub where it crosses the csp route in the channel, a window in that route's shield, which adds about 0.3 fF to C_samp. The ratio error is 0.006 to 0.009% at the five corners, and the reference ratio C_dac/C_fb moves to 1.0004 to 1.0007, which is a full-scale gain error and no loss of linearity.
+
+cascode_length fault: the drawn OTA cannot take a 0.15 um cascode
+-------------------------------------------------------------------
+
+With the cascode length typed as 0.15 um in the layout script, XM8's fingers stand 0.48 um apart, closer than the drain and source bus contacts allow, so the patched drawing shorted its strips and failed LVS, and the fault would have crashed rather than been caught. The script now places the pfet cascodes from their drain strip and puts their ring straps from the ring's end, which draws the same cell as before, and the fault types 0.5 um in place of 0.75 um in both the netlist and the script. It gives 70.8 dB at ss_hot on the extraction.
