@@ -3,7 +3,7 @@ badc_cyclic10 datasheet
 
 badc_cyclic10 converts a differential input of up to +-0.5 V about VCM into a 10-bit code at 100 kS/s, from a 1.1 MHz clock, in SKY130 at 1.8 V (1.7 to 1.9 V, -40 to 85 C). One fully differential 1.5-bit stage is used eleven times a conversion: the SHA samples the input once and then holds each residue, the MDAC doubles it and subtracts D x VREF, and two comparators decide D in {-1, 0, +1} on every pass. The logic adds the eleven decisions into the code with one bit of redundancy, so a comparator may be off by up to VREF/4 without a code error.
 
-All figures here are from the transistor schematic with estimated wire and array parasitics. The layout is not drawn yet, and the behavioural model is not built, so nothing here is extracted or from the model.
+The MDAC core and its OTA are drawn, and every figure here comes from a run that simulated their extraction (capacitance only), with the other blocks as schematics with estimated wire loads. The behavioural model is not built yet, so no figure here is from the model.
 
 Pins
 ----
@@ -42,25 +42,27 @@ Pins
 Operation
 ---------
 
-Each clock period has two phases. p1 follows CLK high and p2 follows CLK low, with a gap of 4.5 to 8.9 ns between them (run: clkgen at the five corners). In p1 the SHA's amplifier stores its offset while its capacitors sample the MDAC output (or VIN, once a conversion), and the MDAC amplifies. In p2 the SHA holds x, the MDAC's amplifier stores its offset while its capacitors sample x, and the comparators decide at pc rising, at least 6.4 ns before p2 ends (run: clkgen), while the SHA still holds. SR latches keep each decision for the next p1, where it selects VREFP, VREFN or VCM for the MDAC's sampling capacitors.
+Each clock period has two phases. p1 follows CLK high and p2 follows CLK low, with a gap of 4.5 to 8.9 ns between them (run: clkgen at the five corners). In p1 the SHA's amplifier stores its offset while its capacitors sample the MDAC output (or VIN, once a conversion), and the MDAC amplifies. In p2 the SHA holds x, and the MDAC's amplifier stores its offset while its capacitors sample x. p2e ends the MDAC's offset storage first, and the comparators decide at pc rising, 0.31 to 0.57 ns after p2e falls and at least 6.0 ns before p2 ends (run: clkgen), so the MDAC has sampled and the SHA still holds. The whole converter shows the same order, pc 0.30 ns or more after p2e (run: conv). SR latches keep each decision for the next p1, where it selects VREFP, VREFN or VCM for the MDAC's sampling capacitors.
 
-The logic is clocked by p2 rising. A conversion takes 11 periods, and conversions run back to back. DOUT changes once a conversion and holds for 11 periods, VALID rises one period later and falls 5 periods after that, so DOUT can be taken at VALID rising or anywhere while VALID is high. VALID rises 13 periods after the end of the sample. The first conversion after RST_N rises is not flagged.
+The logic is clocked by p2 rising. A conversion takes 11 periods, and conversions run back to back. DOUT changes once a conversion and holds for 11 periods, VALID rises one period later and falls 5 periods after that, so DOUT can be taken at VALID rising or anywhere while VALID is high. VALID rises 13 periods after the end of the sample. RST_N clears the logic at once, and its release passes two flip-flops clocked by p2, so a release close to a p2 edge cannot leave the sequencer and the correction a cycle apart. The first conversion after RST_N rises is not flagged. With RST_N released 2.25 periods into the converter run, the first flagged code comes at 27.3 us (run: conv).
 
-For an ideal stage the code is floor(Vin/LSB + 512) with LSB = 2 x VREF / 1024 = 0.977 mV, except that inputs within about 0.12 mV below a code edge may read one code high (the loop's transfer lies 0 to +1 LSB above the ideal one, tests/test_ideal.py). The converter run matches the ideal loop's code on all ten inputs at all five corners (run: conv).
+For an ideal stage the code is floor(Vin/LSB + 512) with LSB = 2 x VREF / 1024 = 0.977 mV, except that inputs within about 0.12 mV below a code edge may read one code high (the loop's transfer lies 0 to +1 LSB above the ideal one, tests/test_ideal.py). The converter codes the ten inputs within 1 LSB of the ideal loop at all five corners (run: conv). Inputs beyond the range code 1023 or 0, and a conversion right after one at +-0.8 V is within 1 LSB (run: over_range).
 
 Offset
 ------
 
-Both amplifiers store their offsets, so what is left is charge injection and the mismatch of the switches and capacitors. The stage's one-pass residue at Vin = 0 with D = 0 is the converter's input-referred offset, because the loop adds the stage's offset with weights 1, 1/2, 1/4 and so on. Over 30 fixed seeds at typical its mean +- 3 sigma lies within -0.21 to +0.17 mV (run: offset). The whole converter at Vin = 0 on the first three of those seeds reads the same first residue to within 0.018 mV (run: conv_offset), so the stage bench stands for the converter. Its code is 512 on all three; on the seed with vos_mv = -0.128 mV the ideal loop fed that offset gives 511, since 1024 x 0.128 mV lies just past the 125 mV threshold of the last decision while the converter's own eleventh sample, -103 mV, does not.
+Both amplifiers store their offsets, so what is left is charge injection and the mismatch of the switches and capacitors. The stage's one-pass residue at Vin = 0 with D = 0 is the converter's input-referred offset, because the loop adds the stage's offset with weights 1, 1/2, 1/4 and so on. Over 30 fixed seeds at typical its mean +- 3 sigma lies within +0.014 to +0.328 mV (run: offset), with a mean of +0.17 mV that the drawn core adds. The whole converter at Vin = 0 on the first three of those seeds reads the same first residue to within 0.018 mV (run: conv_offset), so the stage bench stands for the converter, and its code equals the ideal loop's for an input of that offset on all three seeds.
 
 Design notes
 ------------
 
-Both amplifiers are folded cascodes with switched-capacitor common-mode feedback, 12 uA a side in the input pair for a gm of 174 to 228 uS over the corners (run: mdac_ota), with 0.6 pF across the outputs to set the crossover in the unity-gain phases. The MDAC's capacitors are 2 + 2 units of 250 fF cap_mim_m3_1 a side, in an array with dummy units and a grounded fence, and the comparator clock runs past it under a shield.
+Both amplifiers are folded cascodes with switched-capacitor common-mode feedback, 12 uA a side in the input pair for a gm of 167 to 223 uS over the corners on the drawn OTA (run: mdac_ota), with 0.6 pF across the outputs to set the crossover in the unity-gain phases. Their gain is 73.4 dB at worst (ss_hot) and 78.7 dB at typical (runs: sha_ota, mdac_ota).
 
-Every switch that passes a mid-rail signal has its bodies on its signal terminal (the nfets in deep n-well). With the bodies on the rails such a switch passes about 450 kohm per um of gate at 0.9 V at the slow corner, cold, at 1.7 V (a hand run of one transmission gate, not a committed bench), which stalled settling and cost the loops their phase margin (runs: mdac_settle, sha_loop and mdac_loop at ss_cold before the change). The offset-storage switches are the exception: their bodies follow the output only while they are on and go to the rails when they open, because a body left on the output puts its junction between summing node and output and costs 0.6% of gain a pass (run: conv at 0.45 V, which read 969 against 972 before the change).
+The MDAC's capacitors are 2 + 2 units of 250 fF cap_mim_m3_1 a side, common-centroid in a 6 x 4 array whose ring of dummies and grounded fences on every metal give each unit the same surroundings. The comparator clock runs along the array's bottom edge under a met2 shield, and the summing-node routes cross it there, mirrored, so that the extraction finds no capacitance from the route to either summing node and the clock moves no residue (run: mdac_coupling). The wiring between each output and its summing node, 0.25 fF in all, would make the gain of two 0.045% low, and a small csp plate under each summing-node route restores it, so the ratio error is 0.006 to 0.009% over the corners (run: mdac_ratio). The reference gain C_dac / C_fb is then 1.0004 to 1.0007, a full-scale error that costs no linearity. The MDAC settles to 0.203 mV in 350 ns at ss_cold, with tau 45.9 ns (run: mdac_settle). doc/layout.png shows the core: the array on top, the two mirrored switch halves with their deep n-well pockets either side of the OTA, and the supply, clock and reference bus below.
+
+Every switch that passes a mid-rail signal has its bodies on its signal terminal while it conducts (the nfets in deep n-well) and on its rails while it is open. With the bodies on the rails such a switch passes about 450 kohm per um of gate at 0.9 V at the slow corner, cold, at 1.7 V (a hand run of one transmission gate, not a committed bench), which stalled settling and cost the loops their phase margin. A body left on its signal while open puts a junction between two nodes that can be far apart: on the offset-storage switches it cost 0.6% of gain a pass (run: conv at 0.45 V, which read 969 against 972 before they were switched), and on the residue switches an over-range residue forward-biased them against the bottom plates that follow VIN, so that -0.45 V after +0.8 V coded 89 against 51 (design review, R28). The over-range run now codes that pair right at every corner (run: over_range). Each body now follows its signal through a small switch of its own and goes to its rail through another.
 
 Power
 -----
 
-The converter draws 0.26 mW at typical (run: power at tt), most of it in the two amplifiers. The reference and common-mode inputs deliver well under 1 uW (run: power), and the threshold ladder draws 0.52 to 0.69 uA (run: comparator). The logic draws no supply in the d_cosim run, and its power in the routed flow is not measured yet, so it is not included.
+The converter draws 0.255 mW at typical (run: power at tt), most of it in the two amplifiers. The reference and common-mode inputs deliver well under 1 uW (run: power), and the threshold ladder draws 0.52 to 0.69 uA (run: comparator). The logic draws no supply in the d_cosim run, and its power in the routed flow is not measured yet, so it is not included.

@@ -1,20 +1,4 @@
-"""ota_fc: the folded-cascode OTA with switched-capacitor common-mode feedback, drawn with gdstk.
-
-Floorplan, bottom to top, mirrored about x = 0 (p half left, n half right):
-  vss rail (met1/met2)
-  R4  nfet sinks XM12/XM13, mirror nfets XMB0-XMB2
-  ch34: ibias and cascode_n gate tracks (met2)
-  R3  nfet cascodes XM10/XM11, cascode_n diode XMB5 beside the centre
-      (the tail XM3, two 12 um fingers, stands in a centre column through R4, ch34 and R3)
-  R2  pfet cascodes XM8/XM9, input pair XM1/XM2 beside the centre line
-  ch12: bias_p, cmi and cascode_p gate tracks, the input gate pads
-  R1  pfet folding sources XM4/XM5 and XM6/XM7, pfet bias XMB3, XMB4, XMB6
-  vdd rail
-  switch band: pfet switches, clock, vcm and cmo tracks, nfet switches, a top vss line
-  jogs, then the MIM capacitors C3/C1 | XCD1 | C2/C4 (top plates on met4)
-met1 is vertical inside devices (source and drain strips, gate tabs), met2 horizontal (buses over
-the devices, gate tracks), met3 vertical (the links between rows); met4 only for the MIM plates.
-"""
+"""ota_fc: the folded-cascode OTA with switched-capacitor common-mode feedback, mirrored about x = 0."""
 import math
 import os
 import sys

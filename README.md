@@ -13,7 +13,7 @@ comparator latches --> [refsel]  --> d_cosim [badc_logic.sv] --> DOUT[9:0], VALI
 
 ## State of the design
 
-Every analog block is a transistor schematic on nfet_01v8 and pfet_01v8 with kit MIM capacitors, kit poly resistors, junction areas and estimated wire and array parasitics, one subcircuit a file in cells/. The logic in rtl/ runs inside the transistor converter through d_cosim with Icarus. The whole converter codes all ten DC inputs exactly (0 LSB of error against the ideal loop) at all five corners. The behavioural model and the layout are not built yet, so the model's rows (sndr, model_agreement and the stretch inl) are open, and every figure below is from the schematic.
+Every analog block is a transistor circuit on nfet_01v8 and pfet_01v8 with kit MIM capacitors and kit poly resistors, one subcircuit a file in cells/. The MDAC core and its OTA are drawn (layout/, below), pass DRC and LVS, and every bench simulates their extraction. The other blocks are schematics with junction areas and estimated wire loads. The logic in rtl/ runs inside the transistor converter through d_cosim with Icarus. The behavioural model is not built yet, so the model's rows (sndr, model_agreement and the stretch inl) are open.
 
 | Cell | Function |
 |---|---|
@@ -27,31 +27,46 @@ Every analog block is a transistor schematic on nfet_01v8 and pfet_01v8 with kit
 | bias_beta | beta-multiplier bias with start-up, 5 uA to each OTA |
 | sha.sp, badc_cyclic10.sp | levels above the leaves: the SHA with its OTA, and the top level with decoupling and the logic |
 
-The datasheet is doc/datasheet.rst, the design review table doc/design_review.rst and the design failures met so far doc/failures.rst.
+The datasheet is doc/datasheet.rst, the design review table doc/design_review.rst, the cross-corner runs doc/crosscorners.rst and the design failures met so far doc/failures.rst.
+
+## Layout
+
+`make layout` draws ota_fc and mdac_core into build/layout/ with gdstk, from devices that Magic's generators draw in batch (layout/kit.py). ota_fc is a cell of its own (layout/ota_fc.py), mirrored about its centre line, and layout/mdac_core.py places it under the capacitor array between two switch halves:
+
+| Part | Script | Contents |
+|---|---|---|
+| capacitor array | layout/cap_array.py | 6 x 4 units of 250 fF, the 8 active ones common-centroid in a ring of dummies; every unit in a grounded fence of met1 to met4 with vias; summing nodes on met4 and met5, bottom plates on met2 and met3 between vss strips; the comparator-clock route (clkc, met1) along the bottom edge under a met2 shield |
+| switch half | layout/switches.py | the sampling, offset-storage, flip and reference switches of one side with their body switches; four deep n-well pockets for the switched-body nfets, 6.3 um apart; drawn once and mirrored for the n side |
+| OTA | layout/ota_fc.py | the folded cascode in four device rows, the switch band and the CMFB and load capacitors |
+| core | layout/mdac_core.py | placement, the plate and summing-node routes in the channel under the array, and a bus of supplies, clocks, selects and references under the core |
+
+The summing-node routes cross the clock route under its shield at x = +-20.7 um, so that the route sees both halves alike. The extraction finds no capacitance from clkc to either summing node (run: mdac_coupling). The wiring adds 0.21 fF between outp and smp where the summing node enters the OTA, and a csp plate under each smp stub in the channel adds the charge that restores the gain of two (doc/failures.rst). doc/layout.png is drawn from the GDS by tools/plot_layout.py with KLayout's Python.
+
+signoff/badc_cyclic10_core.toml checks both drawn cells (DRC, LVS, extraction) with a row on each block alone, biased by the bench at 5 uA: the OTA's gain (benches/ota_alone.sp) and the core's gain ratio (benches/core_ratio.sp).
 
 ## Results
 
-All figures are from `signoff run signoff/badc_cyclic10.toml` on the schematic, at the five corners of the specification (tt at 1.8 V and 27 C, ss at 1.7 V and -40 and 85 C, ff at 1.9 V and -40 and 85 C).
+All figures are from one `signoff run signoff/badc_cyclic10.toml` in a clean clone (the CI run of the commit that drew the core), at the five corners of the specification (tt at 1.8 V and 27 C, ss at 1.7 V and -40 and 85 C, ff at 1.9 V and -40 and 85 C). "Extracted" means that the run simulated the extraction of the drawn MDAC core and OTA (capacitance only), with every other block from its schematic.
 
 | Figure | Limit | Typical | Worst corner | Source | Run |
 |---|---|---|---|---|---|
-| SHA OTA DC gain | >= 72 dB | 77.8 dB | 73.7 dB (ss_hot) | schematic | sha_ota |
-| MDAC OTA DC gain | >= 72 dB | 77.8 dB | 73.7 dB (ss_hot) | schematic | mdac_ota |
-| MDAC settling error at 350 ns | <= 0.49 mV | 0.005 mV | 0.077 mV (ss_cold) | schematic | mdac_settle |
-| Gain-of-two ratio error | <= 0.05% | 0.023% | 0.027% (ff_hot) | schematic | mdac_ratio |
-| Residue error from the clock route | <= 0.12 mV | 0 mV | 0 mV | schematic, estimated equal coupling | mdac_coupling |
-| Offset, mean +- 3 sigma, 30 seeds | within +-3 mV | -0.21 to +0.17 mV | (tt only) | schematic | offset |
-| Supply power at 100 kS/s | <= 0.6 mW | 0.258 mW | (tt only) | schematic | power |
-| Code error, ten inputs, typical | <= 2 LSB | 0 LSB | | schematic | conv |
-| Code error, ten inputs | <= 2 LSB | 0 LSB | 0 LSB | schematic | conv |
-| SHA phase margin, differential | >= 60 deg | 85.8 deg | 76.3 deg (ss_cold) | schematic | sha_loop |
-| SHA phase margin, common mode | >= 45 deg | 96.2 deg | 94.7 deg (ff_cold) | schematic | sha_loop |
-| MDAC phase margin, differential | >= 60 deg | 84.9 deg | 66.5 deg (ss_cold) | schematic | mdac_loop |
-| MDAC phase margin, common mode | >= 45 deg | 112.5 deg | 110.8 deg (ff_cold) | schematic | mdac_loop |
+| SHA OTA DC gain | >= 72 dB | 78.7 dB | 73.4 dB (ss_hot) | extracted OTA | sha_ota |
+| MDAC OTA DC gain | >= 72 dB | 78.7 dB | 73.4 dB (ss_hot) | extracted OTA | mdac_ota |
+| MDAC settling error at 350 ns | <= 0.49 mV | 0.019 mV | 0.203 mV (ss_cold, tau 45.9 ns) | extracted core | mdac_settle |
+| Gain-of-two ratio error | <= 0.05% | 0.0078% | 0.0094% (ff_cold) | extracted core | mdac_ratio |
+| Residue error from the clock route | <= 0.12 mV | 0 mV | 0 mV | extracted core | mdac_coupling |
+| Offset, mean +- 3 sigma, 30 seeds | within +-3 mV | +0.014 to +0.328 mV | (tt only) | extracted core, schematic SHA | offset |
+| Supply power at 100 kS/s | <= 0.6 mW | 0.255 mW | (tt only) | extracted core | power |
+| Code error, ten inputs, typical | <= 2 LSB | 1 LSB (-0.35 and -0.05 V) | | extracted core | conv |
+| Code error, ten inputs | <= 2 LSB | 1 LSB | 1 LSB | extracted core | conv |
+| SHA phase margin, differential | >= 60 deg | 85.7 deg | 76.1 deg (ss_cold) | extracted core | sha_loop |
+| SHA phase margin, common mode | >= 45 deg | 96.5 deg | 95.1 deg (ff_cold) | extracted core | sha_loop |
+| MDAC phase margin, differential | >= 60 deg | 84.5 deg | 65.5 deg (ss_cold) | extracted core | mdac_loop |
+| MDAC phase margin, common mode | >= 45 deg | 108.5 deg | 106.7 deg (ff_cold) | extracted core | mdac_loop |
 | Bias start-up | <= 10 us | 0.24 us | 0.33 us (ss_cold) | schematic | bias_start |
 | Logic bench failures | 0 | 0 | | RTL | logic_tb |
 | Unknown outputs after reset | 0 | 0 | | RTL | logic_reset |
-| Setup and hold slack, slow and fast, 5% derate | >= 0 ns | 398.9 ns and 0.24 ns | | routed sky130hd | logic_flow |
+| Setup and hold slack, slow and fast, 5% derate | >= 0 ns | 400.5 ns and 0.17 ns | | routed sky130hd | logic_flow |
 | Routing violations | 0 | 0 | | routed sky130hd | logic_flow |
 | Model SNDR near Nyquist | >= 56 dB | not built | not built | model | none |
 | Model against transistor codes | <= 1 LSB | not built | not built | model | none |
@@ -59,43 +74,50 @@ All figures are from `signoff run signoff/badc_cyclic10.toml` on the schematic, 
 
 The project adds rows of its own for the parts that the specification's rows rest on:
 
-| Figure | Limit | Typical | Worst corner | Run |
-|---|---|---|---|---|
-| Non-overlap gap | 4 to 10 ns | 6.37 ns | 4.51 ns (ff_cold), 8.94 ns (ss_hot) | clkgen |
-| p1e ahead of p1 | 1 to 2 ns | 1.42 ns | 1.15 ns (ff_cold) | clkgen |
-| p2e ahead of p2 | 6 to 10 ns | 7.79 ns | 6.37 ns (ff_cold) | clkgen |
-| pc rising ahead of p2 falling | >= 6 ns | 7.86 ns | 6.38 ns (ff_cold) | clkgen |
-| MDAC amplifier input-pair gm | >= 150 uS | 196 uS | 174 uS (ff_hot) | mdac_ota |
-| Comparator decision at 1 mV | <= 5 ns | 0.89 ns | 1.31 ns (ss_cold) | comparator |
-| Ladder current | <= 1 uA | 0.59 uA | 0.69 uA (ff_cold) | comparator |
-| Reference decode errors | 0 | 0 | 0 | refsel |
-| Code error with x within 3 mV of a threshold | <= 2 LSB | | 1 LSB (ff_hot, -0.128 V) | conv at ss_cold and ff_hot |
-| Converter's first residue at Vin = 0 against the offset bench's vos_mv, same seed, 3 seeds | <= 0.1 mV | 0.018 mV, worst of 3 | (tt only) | conv_offset |
-| Converter's code at Vin = 0 against the ideal loop fed vos_mv, 3 seeds | <= 1 LSB | 1 LSB (512 against 511 at vos_mv = -0.128 mV) | (tt only) | conv_offset |
+| Figure | Limit | Typical | Worst corner | Source | Run |
+|---|---|---|---|---|---|
+| Non-overlap gap | 4 to 10 ns | 6.37 ns | 4.51 ns (ff_cold), 8.94 ns (ss_hot) | schematic | clkgen |
+| p1e ahead of p1 | 1 to 2 ns | 1.42 ns | 1.15 ns (ff_cold) | schematic | clkgen |
+| p2e ahead of p2 | 6 to 10 ns | 7.80 ns | 6.38 ns (ff_cold) | schematic | clkgen |
+| pc rising ahead of p2 falling | >= 6 ns | 7.40 ns | 6.05 ns (ff_cold) | schematic | clkgen |
+| pc rising after p2e falling | >= 0 ns | 0.40 ns | 0.31 ns (ff_hot) | schematic | clkgen |
+| MDAC amplifier input-pair gm | >= 150 uS | 192 uS | 167 uS (ss_cold) | extracted OTA | mdac_ota |
+| Comparator decision at 1 mV | <= 5 ns | 0.89 ns | 1.31 ns (ss_cold) | schematic | comparator |
+| Ladder current | <= 1 uA | 0.59 uA | 0.69 uA (ff_cold) | schematic | comparator |
+| Reference decode errors | 0 | 0 | 0 | schematic | refsel |
+| Code error with x within 3 mV of a threshold | <= 2 LSB | | 0 LSB | extracted core | conv at ss_cold and ff_hot |
+| Code after a conversion at +-0.8 V, at the other end of the range | <= 2 LSB | 0 LSB | 1 LSB (ff_hot) | extracted core | over_range |
+| Codes at +-0.6 and +-0.8 V against 1023 and 0 | <= 2 LSB | 0 LSB | 0 LSB | extracted core | over_range |
+| Over-range codes on the wrong half of the range | 0 | 0 | 0 | extracted core | over_range |
+| Converter's first residue at Vin = 0 against the offset bench's vos_mv, same seed, 3 seeds | <= 0.1 mV | 0.018 mV, worst of 3 | (tt only) | extracted core | conv_offset |
+| Converter's code at Vin = 0 against the ideal loop fed vos_mv, 3 seeds | <= 1 LSB | 0 LSB | (tt only) | extracted core | conv_offset |
+
+The drawn blocks alone, in signoff/badc_cyclic10_core.toml (tt, ss_cold and ff_hot, biased by the bench at 5 uA): DRC clean, LVS matched (137 devices and 28 ports in mdac_core), OTA gain 78.3 dB at worst (ss_cold), ratio error 0.0086% at worst (ff_hot), 25,486 um2 for the core with 3,982 um2 of it in the OTA.
 
 conv_offset runs benches/offset.sp and the whole converter at Vin = 0 on one seed. Both instantiate the reset inverter, clock generator, bias, SHA and MDAC first and in the same order, and the kit's mismatch draws follow the order of instances, so those blocks get the same draws in both runs.
 
-The clock-coupling figure is 0 because the schematic carries the same estimated 20 aF from the route to each summing node, so the kick is common mode (the run prints it as cm_kick_uv). The drawn core has to show the real imbalance. The first VALID after the supply ramp comes at 25.5 us with code 665 at 0.15 V (run: power), and the reference seen at the MDAC is 499.87 mV (run: conv at 0.15 V, tt).
+The extraction finds no capacitance between the clock route and either summing node, so the clock-coupling error is 0 at every corner (mdac_coupling prints route_smp_af and route_smn_af). Opening the shield over one crossing by 3 um gives 99.5 aF and 0.41 mV at ff_hot (the shield_gap fault). The offset's mean moved from near 0 on the schematic to +0.17 mV on the drawn core. The likeliest cause is the clock coupling that the extraction shows, 0.30 fF from p2 to smp against 0.23 fF to smn, where smp's route passes the OTA's side pins, but no run has traced it. The converter codes -0.35 and -0.05 V one LSB high at tt, which fits that offset. The over-range run converts +0.6, +0.8, -0.45, -0.6, -0.8 and +0.45 V back to back and then holds the last residue for one conversion. The held residue moves by 0.053 LSB at most (ss_cold), which bounds the leakage of the open switches. The first VALID after the supply ramp comes at 27.3 us with code 665 at 0.15 V (run: power), and the reference seen at the MDAC is 499.87 mV (run: conv at 0.15 V, tt).
 
 ## CI time
 
-signoff runs the benches in parallel. On a clean clone with 8 cores and an empty HOME, .ci/run took 25.1 minutes (the clone of the commit that added conv_offset and the gm row), almost all of it `signoff run`. Each bench's time for one run:
+signoff runs the benches in parallel. On a clean clone with 8 cores and an empty HOME, .ci/run took 56.9 minutes (the clone of the commit that drew the core), almost all of it `signoff run` of signoff/badc_cyclic10.toml. That is past the specification's aim of 30 minutes. The runs that hold it are conv, whose 58 runs on the extracted core take 209 to 310 s each, and over_range, 630 to 793 s per corner. The drawn core roughly doubled each converter run against the schematic's 143 to 164 s. Each bench's time for one run, with the machine loaded by the others:
 
 | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| conv, each of 10 inputs (14 at ss_cold and ff_hot) | 149 s | 164 s | 158 s | 147 s | 143 s |
-| mdac_settle (six cases) | 104 s | 98 s | 102 s | 116 s | 104 s |
-| mdac_coupling | 49 s | 39 s | 41 s | 46 s | 40 s |
-| comparator | 41 s | 40 s | 40 s | 41 s | 42 s |
-| sha_loop, mdac_loop | 16 s, 13 s | 15 s, 12 s | 16 s, 12 s | 17 s, 14 s | 6 s, 4 s |
-| clkgen | 11 s | 11 s | 11 s | 11 s | 11 s |
-| offset, each of 30 seeds | 14 s (18 s at most) | | | | |
-| conv_offset, each of 3 seeds (offset deck, then converter) | 155 s (15 s and 140 s) | | | | |
-| power | 266 s | | | | |
-| sha_ota, mdac_ota, mdac_ratio, bias_start, refsel | 1 to 4 s each | | | | |
-| logic_tb, logic_reset, logic_flow (no corners) | 5 s, 1 s, 147 s | | | | |
+| conv, each of 10 inputs (14 at ss_cold and ff_hot) | 209 to 267 s | 229 to 294 s | 232 to 288 s | 242 to 310 s | 223 to 283 s |
+| over_range (six conversions and a held residue) | 743 s | 709 s | 630 s | 793 s | 635 s |
+| mdac_settle (eight cases) | 205 s | 191 s | 205 s | 227 s | 204 s |
+| mdac_coupling | 153 s | 128 s | 153 s | 157 s | 143 s |
+| comparator | 41 s | 43 s | 39 s | 39 s | 38 s |
+| sha_loop, mdac_loop | 30 s, 20 s | 31 s, 22 s | 29 s, 22 s | 34 s, 25 s | 10 s, 7 s |
+| clkgen | 12 s | 12 s | 12 s | 14 s | 13 s |
+| offset, each of 30 seeds | 21 to 27 s | | | | |
+| conv_offset, each of 3 seeds (offset deck, then converter) | 279 to 291 s | | | | |
+| power | 369 s | | | | |
+| sha_ota, mdac_ota, mdac_ratio, bias_start, refsel | 1 to 3 s each | | | | |
+| logic_tb, logic_reset, logic_flow (no corners) | 6 s, under 1 s, 217 s | | | | |
 
-signoff/pending names every row, cell, bench and fault still open, with its reason. CI prints it.
+The faults took 414 s together (the shield gap reruns mdac_coupling at five corners), and signoff/badc_cyclic10_core.toml about 20 s. signoff/pending names every row, cell, bench and fault still open, with its reason. CI prints it.
 
 ## Sign-off
 
@@ -105,8 +127,9 @@ The project needs the `signoff` command, which is installed on the build machine
 
 | Command | What it does |
 |---|---|
-| `make` | builds the logic for d_cosim (build/badc_logic.vvp) and regenerates the gm/ID tables (about 50 s) |
-| `make demo` | converts the ten DC inputs through the transistor converter at typical, in parallel, and prints each code beside the ideal one (about 3 minutes on 8 cores) |
+| `make` | builds the logic for d_cosim (build/badc_logic.vvp), regenerates the gm/ID tables (about 50 s) and draws the layout (`make layout`, a few seconds) |
+| `make demo` | converts the ten DC inputs through the transistor converter at typical, in parallel, and prints each code beside the ideal one (about 5 minutes on 8 cores) |
 | `make test` | `make`, the pytest tests, `signoff run` on every configuration in signoff/, and the pending list (this is what .ci/run calls) |
+| `make crosscorners` | each block's shortest bench where the ranges cross, from crosscorners/badc_cyclic10_cross.toml (outside CI; doc/crosscorners.rst) |
 
-.ci/run installs pytest from PyPI, and make, Icarus Verilog and Verilator from Debian where they are missing. ngspice, signoff, Yosys and OpenROAD come with the build machine.
+.ci/run installs pytest and gdstk from PyPI, and make, Icarus Verilog and Verilator from Debian where they are missing. ngspice, signoff, Yosys, OpenROAD, Magic, netgen and KLayout come with the build machine.
