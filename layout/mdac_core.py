@@ -1,4 +1,5 @@
 """MDAC core: the shielded capacitor array over two mirrored switch halves and the OTA."""
+import math
 import os
 import sys
 
@@ -85,7 +86,7 @@ def bus_top():
 
 def drop(cell, metal, x, y_from, net, width=0.4):
     """A vertical wire on met3 or met4 from y_from down to the net's track, with its via stack."""
-    centre, track_width = bus_track(net)
+    centre, _ = bus_track(net)
     kit.rect(cell, kit.METAL_LAYER[metal], x - width / 2, centre - 0.3, x + width / 2, y_from)
     kit.via_stack(cell, "met2", metal, x - 0.3, centre - 0.3, x + 0.3, centre + 0.3)
 
@@ -96,9 +97,10 @@ def draw_mdac_core(workdir):
     half = draw_switch_half(os.path.join(workdir, "switches"))
     ota, _ = draw_ota_fc(os.path.join(workdir, "ota_fc"))
 
-    (ota_x0, ota_y0), (ota_x1, ota_y1) = ota.bounding_box()
-    (_, _), (half_w, half_h) = half.bounding_box()
-    (array_x0, _), (array_x1, array_h) = array.bounding_box()
+    (ota_x0, ota_y0), (_, ota_y1) = ota.bounding_box()
+    _, (half_w, half_h) = half.bounding_box()
+    (array_x0, _), _ = array.bounding_box()
+    half_pins = pins(half)
 
     # placement
     ota_bottom = bus_top() + ROW_GAP
@@ -109,7 +111,7 @@ def draw_mdac_core(workdir):
     core.add(gdstk.Reference(array, (0, array_bottom)))
     core.add(gdstk.Reference(ota, (0, ota_bottom - ota_y0)))
     core.add(gdstk.Reference(half, (half_left, half_bottom)))
-    core.add(gdstk.Reference(half, (-half_left, half_bottom), rotation=3.141592653589793, x_reflection=True))
+    core.add(gdstk.Reference(half, (-half_left, half_bottom), rotation=math.pi, x_reflection=True))
 
     def place_half(side, x, y):
         return (half_left + x if side == "p" else -(half_left + x), half_bottom + y)
@@ -126,7 +128,7 @@ def draw_mdac_core(workdir):
     for side in ("p", "n"):
         names = HALF_NETS[side]
         sign = 1 if side == "p" else -1
-        for pin, places in pins(half).items():
+        for pin, places in half_pins.items():
             net = names.get(pin, pin)
             for x, y, metal in places:
                 gx, gy = place_half(side, x, y)
@@ -135,14 +137,13 @@ def draw_mdac_core(workdir):
                 elif pin in ("in", "fb"):
                     kit.label(core, metal, net, gx, gy)
 
-        # supplies leave by the outer edge: vss on met3, vdd lifted to met4 over vss's riser
         # supplies leave by the outer edge on met3, vss nearer, vdd's stub passing above its riser
         for pin, riser in (("vss", 0.9), ("vdd", 2.1)):
-            x, y, _ = pins(half)[pin][0]
+            x, y, _ = half_pins[pin][0]
             gx, gy = place_half(side, 0.0, y)
             outer = gx - sign * riser
-            kit.rect(core, kit.MET3, outer - 0.2, gy - 0.2, outer + 0.2, gy + 0.2)
-            kit.rect(core, kit.MET3, min(outer, gx), gy - 0.2, max(outer, gx) + 0.0, gy + 0.2)
+            x0, x1 = sorted((outer - sign * 0.2, gx))
+            kit.rect(core, kit.MET3, x0, gy - 0.2, x1, gy + 0.2)
             drop(core, "met3", outer, gy + 0.2, pin)
 
     # array supplies, clock route and summing nodes
@@ -161,10 +162,9 @@ def draw_mdac_core(workdir):
     for side in ("p", "n"):
         sign = -1 if side == "p" else 1
         names = HALF_NETS[side]
-        cf_x, _, _ = [p for p in array_pins[names["cf"]]][0]
-        cs_x, _, _ = [p for p in array_pins[names["cs"]]][0]
-        sm_x, _, _ = [p for p in array_pins[names["sm"]]][0]
-        half_pins = pins(half)
+        cf_x, _, _ = array_pins[names["cf"]][0]
+        cs_x, _, _ = array_pins[names["cs"]][0]
+        sm_x, _, _ = array_pins[names["sm"]][0]
         cf_to, _ = place_half(side, half_pins["cf"][0][0], 0)
         cs_to, _ = place_half(side, half_pins["cs"][0][0], 0)
         cf_y = array_bottom - CF_TRACK
