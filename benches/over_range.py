@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches.conv import RESET_PERIODS, deck, read_outputs, read_table, run_deck, valid_codes  # noqa: E402
+from benches.conv_offset import value_at  # noqa: E402
 from model.ideal import BITS, LSB, loop_code  # noqa: E402
 
 # The first conversion after reset is not flagged, so it converts 0 V ahead of the sequence.
@@ -69,12 +70,7 @@ def judge(sequence, codes):
 def droop(rows, start, span):
     """Change of the differential residue (rows: time, resp, resn) from start to start + span."""
     def value(time):
-        for previous, row in zip(rows, rows[1:]):
-            if previous[0] <= time <= row[0]:
-                share = (time - previous[0]) / (row[0] - previous[0]) if row[0] > previous[0] else 0.0
-                before = previous[1] - previous[2]
-                return before + share * ((row[1] - row[2]) - before)
-        raise ValueError(f"no sample at {time:.4e} s")
+        return value_at(rows, 1, time) - value_at(rows, 2, time)
     return value(start + span) - value(start)
 
 
