@@ -1,0 +1,65 @@
+"""Run time of every simulation in a signoff run folder, per bench and corner, and their sum.
+
+A run's time is taken from its folder: the command file is written as the run starts and the
+log is last written as it ends.
+"""
+
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+
+
+def runs(folder):
+    """(group, bench, case, seconds) for every run below a signoff run folder."""
+    found = []
+    for command in sorted(Path(folder).rglob("run.log.cmd")):
+        log = command.with_name("run.log")
+        if not log.exists():
+            raise ValueError(f"{command.parent} has no run.log: the run did not end")
+        seconds = log.stat().st_mtime - command.stat().st_mtime
+        case = command.parent
+        bench = case.parent
+        group = bench.parent.relative_to(folder)
+        found.append((str(group), bench.name, case.name, seconds))
+    if not found:
+        raise ValueError(f"no runs found below {folder}")
+    return found
+
+
+def corner_of(case):
+    """The corner a case folder names, such as tt or ss_cold_vin_0.15, or the whole name."""
+    for corner in sorted(CORNERS, key=len, reverse=True):
+        if case == corner or case.startswith(corner + "_"):
+            return corner
+    return case
+
+
+def table(found):
+    """Rows of (group, bench, {corner: (count, least, greatest)}), and the sum of every run."""
+    spread = defaultdict(lambda: defaultdict(list))
+    for group, bench, case, seconds in found:
+        spread[(group, bench)][corner_of(case)].append(seconds)
+    rows = []
+    for (group, bench), corners in sorted(spread.items()):
+        rows.append((group, bench, {corner: (len(times), min(times), max(times))
+                                    for corner, times in corners.items()}))
+    return rows, sum(seconds for *_, seconds in found)
+
+
+def main():
+    if len(sys.argv) != 2:
+        sys.exit("usage: run_times.py build/signoff/CONFIG")
+    rows, total = table(runs(sys.argv[1]))
+    for group, bench, corners in rows:
+        cells = []
+        for corner, (count, least, greatest) in sorted(corners.items()):
+            spread = f"{least:.0f} s" if count == 1 else f"{count} x {least:.0f} to {greatest:.0f} s"
+            cells.append(f"{corner} {spread}")
+        print(f"{group}/{bench}: " + ", ".join(cells))
+    print(f"sum = {total:.0f} s")
+
+
+if __name__ == "__main__":
+    main()
