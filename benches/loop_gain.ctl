@@ -4,6 +4,7 @@
 * It prints the case's bias currents, then each loop's low-frequency gain, phase margin and
 * crossover, and keeps the lowest margins in worst and worst_cm.
   reset
+  save $out_p $out_n $out_cm $back_p $back_n $back_cm i(vcut_p) i(vcut_n) i(vcut_cm) i(vsense_sha) i(vsense_mdac)
 
   * Operating point
   destroy all

@@ -29,7 +29,8 @@ RINP inp_s vinp {rs_in}
 VINN inn_s 0 {vcm - xin/2}
 RINN inn_s vinn {rs_in}
 
-* two reset periods, the sampling p1, the p2 that the MDAC samples in, then the amplifying p1
+* Reset ends inside the second p1, in which the SHA samples. The MDAC samples in the next p2 and
+* amplifies in the third p1, which is read 5 ns before it ends, so the run stops just after.
 VCLK clk_s 0 pulse({vdd} 0 {period/2} {tedge} {tedge} {period/2 - tedge} {period})
 RCLK clk_s clk {rs_clk}
 VRST rst_s 0 pwl(0 {vdd} {1.25*period} {vdd} {1.25*period+tedge} 0)
@@ -82,7 +83,7 @@ VHOLDNS hold_n 0 {vcm}
 
 .control
 save v(resqp) v(resqn) v(resrp) v(resrn) v(resfp) v(resfn) v(p1) i(VDD) i(VHOLDP) i(VHOLDN)
-tran 1n 3.4u
+tran 1n 2.4u
 meas tran supply_start find i(VDD) at=20n
 meas tran tp1 when v(p1)=0.9 fall=3
 let tread = tp1 - 5n

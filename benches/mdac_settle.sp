@@ -1,10 +1,13 @@
 MDAC residue settling through a real p2 then p1, loaded by the SHA
 * The SHA samples x in one p1 and holds it in p2 while the MDAC samples it, then p1 is held
-* for 2.5 us. The error is the residue 350 ns after p1 rises against its value at the end of
-* that long p1. D comes from the ideal decision on x through refsel.
+* for 1 us, over 20 time constants at ss_cold (tau 46 ns). The error is the residue 350 ns after
+* p1 rises against its value at the end of that long p1. D comes from the ideal decision on x
+* through refsel.
 
 .include cells/sha.sp
 .param period={1/fclk}
+.csparam tstop={3*period + 1u}
+.csparam tend={3*period + 1u - 10n}
 .param xin=0.127
 .param dh=1
 .param dl=1
@@ -61,6 +64,8 @@ set worst_start = 0
 set worst_tau = 0
 set worst_slew = 0
 set first_supply = 0
+set stop_time = "$&tstop"
+set end_time = "$&tend"
 foreach x 0.127 -0.127 0.123 -0.123 0.25 -0.25 0.5 -0.5
   alterparam xin = $x
   let xv = $x
@@ -75,7 +80,7 @@ foreach x 0.127 -0.127 0.123 -0.123 0.25 -0.25 0.5 -0.5
     alterparam dl = 0
   end
   reset
-  tran 1n 5.25u
+  tran 1n $stop_time 0 5n
   let resd = v(resp) - v(resn)
   meas tran supply_start find i(VDD) at=20n
   meas tran tp1 when v(p1)=0.9 rise=3
@@ -86,7 +91,7 @@ foreach x 0.127 -0.127 0.123 -0.123 0.25 -0.25 0.5 -0.5
   meas tran v150 find resd at=$&t150
   meas tran v250 find resd at=$&t250
   meas tran v350 find resd at=$&t350
-  meas tran vend find resd at=5.24u
+  meas tran vend find resd at=$end_time
   let error = v350 - vend
   let e0 = abs(vstart - vend)
   let e1 = abs(v150 - vend)
@@ -105,7 +110,7 @@ foreach x 0.127 -0.127 0.123 -0.123 0.25 -0.25 0.5 -0.5
   let supply_ua = -supply_start * 1e6
   set first_supply = "$&supply_ua"
   let error_case_mv = 1000 * error
-  echo "case x = $x: error_mv = $&error_case_mv"
+  echo "case x = $x: error_mv = $&error_case_mv, supply_start_ua = $&supply_ua"
   let magnitude = abs(error)
   let previous = $worst
   if magnitude > previous

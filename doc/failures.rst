@@ -101,3 +101,13 @@ cascode_length fault: the drawn OTA cannot take a 0.15 um cascode
 -------------------------------------------------------------------
 
 With the cascode length typed as 0.15 um in the layout script, XM8's fingers stand 0.48 um apart, closer than the drain and source bus contacts allow, so the patched drawing shorted its strips and failed LVS, and the fault would have crashed rather than been caught. The script now places the pfet cascodes from their drain strip and puts their ring straps from the ring's end, which draws the same cell as before, and the fault types 0.5 um in place of 0.75 um in both the netlist and the script. It gives 70.8 dB at ss_hot on the extraction.
+
+clkgen: decision margin short where the ranges cross
+----------------------------------------------------
+
+At slow transistors with low resistance and capacitance at -40 C and 1.9 V (ss_cold_high in doc/crosscorners.rst), p2e led p2 by only 6.32 ns, and with pc 0.44 ns behind p2e the comparators' clock rose 5.87 ns before p2 fell, against 6 ns. There the resistor, the MIM and the pfet gate that set the lead are all at their low ends, so the pfet gate no longer offsets the resistor. The late-fall resistor of p2 is now 115 squares in place of 111, and the inverter that makes pc from p2e is 1.6/3.2 um in place of 0.8/1.6 um, which brings pc within 0.20 to 0.41 ns of p2e. The margin is now 6.2 ns or more at the five corners and both crossings, and the lead stays under 9.8 ns.
+
+comparator bench: no rising decision to time at ss_cold_high
+------------------------------------------------------------
+
+At ss_cold_high the decision at 300 ns, 1.2 mV under the taps with the kickback included, stayed high, so the timed rising decision after it had no edge and the run failed without a decide_ns. The same input 400 ns later decided low. From rest the comparator's threshold sits 1.9 mV under the taps at tt and 2.5 mV under at ss_cold_high, so a 1 mV input lies inside the band where the last decision and its kickback set the outcome. The bench now sets the latch low with a decision 10 mV under the threshold before the timed rising one, and prints the threshold from rest (offset_mv, a nine-step bisection) and each timed decision's overdrive beside decide_ns.
