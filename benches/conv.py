@@ -10,8 +10,17 @@ sys.path.insert(0, str(ROOT))
 
 from model.ideal import loop_code  # noqa: E402
 
-PERIODS = 32
-RESET_PERIODS = 2
+# RST_N rises half a period in. The synchronizer passes it at the p2 edges at T and 2T, the
+# first sample ends at 4T and its VALID rises 13 periods later, so the run ends at 18T, just
+# after DOUT has been read.
+RELEASE_PERIODS = 0.5
+FIRST_SAMPLE = 4
+VALID_AFTER_SAMPLE = 13
+CONVERSION = 11
+PERIODS = FIRST_SAMPLE + VALID_AFTER_SAMPLE + 1
+# The step may grow to 10 ns between clock edges, where the circuit is quiet. Accuracy stays
+# with reltol = 1e-4, since the default lets a node near VCM converge within about 0.9 mV.
+MAX_STEP = 10e-9
 BITS = [f"dout{k}" for k in range(10)]
 CLOCK_PROBES = ("v(xadc.p2e)", "v(xadc.pc)")
 
@@ -35,6 +44,20 @@ def input_sources(vin):
             f"VINN inn 0 pwl({' '.join(points['n'])})")
 
 
+def schedule(sequence, period):
+    """Input steps for conversions back to back: the first input from time 0, each later one
+    half a conversion after the sample before its own, so that no step lands near a sample."""
+    steps = [(0.0, sequence[0])]
+    for k, vin in enumerate(sequence[1:]):
+        steps.append(((FIRST_SAMPLE + k * CONVERSION + CONVERSION / 2) * period, vin))
+    return steps
+
+
+def sequence_periods(count):
+    """Periods that a run needs to read the codes of `count` conversions back to back."""
+    return FIRST_SAMPLE + (count - 1) * CONVERSION + VALID_AFTER_SAMPLE + 1
+
+
 def clock_source(periods, stop=None):
     """CLK through rs_clk: free-running, or held high (p1) from the rising edge of period `stop`."""
     if stop is None:
@@ -48,7 +71,7 @@ def clock_source(periods, stop=None):
 
 
 def deck(vin, header, netlist, root, period, probes=(), periods=PERIODS, clock_stop=None):
-    """The run's deck: the top level between real sources, reset released after two periods.
+    """The run's deck: the top level between real sources, reset released half a period in.
 
     vin: a DC input or an input schedule (input_sources). probes: inner vectors written
     unresampled to {dir}/probes.txt, for benches that read the stage.
@@ -81,7 +104,7 @@ RINN inn vinn {{rs_in}}
 * clock and reset
 {clock_source(periods, clock_stop)}
 RCLK clk_src clk {{rs_clk}}
-VRST rst_src 0 pwl(0 0 {{{RESET_PERIODS}*period + period/4}} 0 {{{RESET_PERIODS}*period + period/4 + tedge}} {{vdd}})
+VRST rst_src 0 pwl(0 0 {{{RELEASE_PERIODS}*period}} 0 {{{RELEASE_PERIODS}*period + tedge}} {{vdd}})
 RRST rst_src rst_n {{rs_clk}}
 
 XADC vdd 0 vinp vinn vrefp vrefn vcm clk rst_n {" ".join(BITS)} valid badc_cyclic10
@@ -90,7 +113,8 @@ CVALID valid 0 20f
 
 .control
 save {saved}valid {" ".join(BITS)} i(VDD) vrefp vrefn
-tran 2n {periods * period:.6e}
+tran 2n {periods * period:.6e} 0 {MAX_STEP:.0e}
+rusage all
 meas tran supply_start_ua find i(VDD) at=20n
 let supply_start_ua = -supply_start_ua * 1e6
 echo "supply_start_ua = $&supply_start_ua"
@@ -140,6 +164,20 @@ def valid_codes(rows, vdd, period):
         bits = [1 if value > threshold else 0 for value in row[2:]]
         found.append((rise, sum(bit << k for k, bit in enumerate(bits))))
     return found
+
+
+def sequence_codes(rows, vdd, period, count):
+    """(time, code) of each of `count` conversions back to back, each VALID rising edge checked
+    against its conversion's own time so that a missing or extra pulse cannot shift the pairing."""
+    found = valid_codes(rows, vdd, period)
+    if len(found) < count:
+        raise ValueError(f"{len(found)} flagged codes for {count} conversions")
+    for k, (rise, _) in enumerate(found[:count]):
+        expected = (FIRST_SAMPLE + k * CONVERSION + VALID_AFTER_SAMPLE) * period
+        if abs(rise - expected) > period / 2:
+            raise ValueError(f"VALID of conversion {k} rose at {rise * 1e6:.4f} us, "
+                             f"expected {expected * 1e6:.4f} us")
+    return found[:count]
 
 
 def first_code(rows, vdd, period):
@@ -195,7 +233,7 @@ def main():
     for line in out.splitlines():
         if line.startswith(("supply_start_ua =", "vref_mv =")):
             print(line)
-    rise, code = first_code(read_outputs(work / "outputs.txt"), vdd, period)
+    [(rise, code)] = sequence_codes(read_outputs(work / "outputs.txt"), vdd, period, 1)
     print(f"pc_after_p2e_ns = {pc_after_p2e(read_table(work / 'probes.txt', 2), vdd) * 1e9:.4f}")
     print(f"valid_us = {rise * 1e6:.4f}")
     print(f"code = {code}")

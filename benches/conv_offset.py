@@ -18,7 +18,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.conv import RESET_PERIODS, deck, first_code, read_outputs, read_table, run_deck  # noqa: E402
+from benches.conv import RELEASE_PERIODS, deck, read_outputs, read_table, run_deck, sequence_codes  # noqa: E402
 from model.ideal import DECISIONS, loop_code  # noqa: E402
 
 READ_BEFORE_P1_FALLS = 5e-9
@@ -93,11 +93,11 @@ def main():
     text = deck(0.0, header, netlist, ROOT, period, PROBES).replace("{dir}", str(work))
     out = run_deck(text, work, "conv", ["outputs.txt", "probes.txt"])
     print(f"supply_start_ua = {printed(out, 'supply_start_ua')}")
-    released = (RESET_PERIODS + 0.25) * period
+    released = RELEASE_PERIODS * period
     residues = pass_residues(read_probes(work / "probes.txt"), vdd, released, DECISIONS - 1)
     residue, read = residues[0]
     residue_mv = residue * 1000
-    _, code = first_code(read_outputs(work / "outputs.txt"), vdd, period)
+    [(_, code)] = sequence_codes(read_outputs(work / "outputs.txt"), vdd, period, 1)
     expected = loop_code(vos_mv / 1000)
     print(f"vos_mv = {vos_mv:.6g}")
     print(f"residue_read_us = {read * 1e6:.4f}")

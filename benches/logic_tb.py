@@ -132,11 +132,6 @@ def check(trace, streams):
         if len(samp) != 1 or not near(samp[0], start + SAMP_RISE * period):
             failures.append(f"conversion {n}: samp rose at {samp}, expected {start + SAMP_RISE * period} ns")
 
-        # first conversion after reset is never flagged
-        if n == 0:
-            if mine:
-                failures.append(f"conversion 0 after reset flagged VALID at {mine[0][0]} ns")
-            continue
         if len(mine) != 1:
             failures.append(f"conversion {n}: {len(mine)} VALID rising edges, expected one")
             continue

@@ -7,34 +7,23 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.conv import RESET_PERIODS, deck, read_outputs, read_table, run_deck, valid_codes  # noqa: E402
+from benches.conv import (CONVERSION, deck, read_outputs, read_table, run_deck, schedule, sequence_codes,  # noqa: E402
+                          sequence_periods)
 from benches.conv_offset import value_at  # noqa: E402
 from model.ideal import BITS, LSB, loop_code  # noqa: E402
 
-# The first conversion after reset is not flagged, so it converts 0 V ahead of the sequence.
+# The first conversion after reset is flagged, so the sequence starts at time 0.
 SEQUENCE = [0.6, 0.8, -0.45, -0.6, -0.8, 0.45]
 RANGE = 0.5
-CONVERSION = 11
-# the first sample ends four periods after the release, two of them in the reset synchronizer
-FIRST_SAMPLE = RESET_PERIODS + 4
-VALID_AFTER_SAMPLE = 13
 HOLD_PERIODS = CONVERSION
 PROBES = ("v(xadc.resp)", "v(xadc.resn)")
 # read the held residue where the amplifying phase reads it, 400 ns after p1 starts
 HOLD_READ = 400e-9
 
 
-def schedule(sequence, period):
-    """Input steps in the middle of each conversion, so that each sample sees its own input."""
-    steps = [(0.0, 0.0)]
-    for k, vin in enumerate(sequence):
-        steps.append(((FIRST_SAMPLE + k * CONVERSION + CONVERSION / 2) * period, vin))
-    return steps
-
-
 def clock_stop(sequence):
     """Period whose p1 is held: one period after the last code has been read."""
-    return FIRST_SAMPLE + len(sequence) * CONVERSION + VALID_AFTER_SAMPLE + 1
+    return sequence_periods(len(sequence))
 
 
 def tag(vin):
@@ -87,7 +76,7 @@ def main():
         if line.startswith("supply_start_ua ="):
             print(line)
 
-    found = valid_codes(read_outputs(work / "outputs.txt"), vdd, period)
+    found = sequence_codes(read_outputs(work / "outputs.txt"), vdd, period, len(SEQUENCE))
     codes = [code for _, code in found]
     for (rise, code), vin in zip(found, SEQUENCE):
         print(f"code_{tag(vin)} = {code}")

@@ -1,12 +1,15 @@
 Converter power from a supply ramp, averaged over two conversions after the first VALID
-* RST_N is held low through the 1 us ramp and one period more, so the first VALID also shows
-* that the converter comes out of power-up and reset on its own.
+* RST_N is held low through the 1 us ramp and one period more, so the first code also shows
+* that the converter comes out of power-up and reset on its own. The first code is flagged, and
+* the run ends just after the third, 41 periods in.
 
 .include cells/sha.sp
 .include cells/badc_cyclic10.sp
 .model badc_logic_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/badc_logic.vvp"]
 .param period={1/fclk}
 .param vin=0.15
+.param release={1u + period}
+.csparam vin={vin}
 
 * supply ramp
 VDD vdd 0 pwl(0 0 1u {vdd})
@@ -28,7 +31,7 @@ RINN inn_s vinn {rs_in}
 * clock and reset
 VCLK clk_s 0 pulse(0 {vdd} {period/2} {tedge} {tedge} {period/2 - tedge} {period})
 RCLK clk_s clk {rs_clk}
-VRST rst_s 0 pwl(0 0 {1u + period} 0 {1u + period + tedge} {vdd})
+VRST rst_s 0 pwl(0 0 {release} 0 {release + tedge} {vdd})
 RRST rst_s rst_n {rs_clk}
 
 XADC vdd 0 vinp vinn vrefp vrefn vcm clk rst_n
@@ -37,7 +40,9 @@ CVALID valid 0 20f
 
 .control
 save i(VDD) i(VREFP) i(VREFN) i(VCM) v(valid) v(vdd) v(clk) v(refp_s) v(refn_s) v(cm_s) dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9
-tran 2n 48u
+tran 2n 37.8u 0 10n
+rusage all
+meas tran supply_start find i(VDD) at=20n
 meas tran supply_ramp find v(vdd) at=50n
 meas tran tvalid when v(valid)=0.9 rise=1
 meas tran tclk1 when v(clk)=0.9 rise=10
@@ -59,13 +64,16 @@ foreach k 0 1 2 3 4 5 6 7 8 9
   end
   let bit = bit * 2
 end
+let supply_start_ua = -supply_start * 1e6
 let supply_ramp_v = supply_ramp
 let valid_us = tvalid * 1e6
 let power_mw = ptotal * 1e3
 let vdd_mw = pvdd * 1e3
 let refs_uw = prefs * 1e6
+echo "supply_start_ua = $&supply_start_ua"
 echo "supply_ramp_v = $&supply_ramp_v"
 echo "valid_us = $&valid_us"
+echo "vin_v = $&vin"
 echo "first_code = $&code"
 echo "vdd_mw = $&vdd_mw"
 echo "refs_uw = $&refs_uw"

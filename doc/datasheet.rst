@@ -44,7 +44,7 @@ Operation
 
 Each clock period has two phases. p1 follows CLK high and p2 follows CLK low, with a gap of 4.5 to 8.9 ns between them (run: clkgen at the five corners). In p1 the SHA's amplifier stores its offset while its capacitors sample the MDAC output (or VIN, once a conversion), and the MDAC amplifies. In p2 the SHA holds x, and the MDAC's amplifier stores its offset while its capacitors sample x. p2e ends the MDAC's offset storage first, and the comparators decide at pc rising, 0.31 to 0.57 ns after p2e falls and at least 6.0 ns before p2 ends (run: clkgen), so the MDAC has sampled and the SHA still holds. The whole converter shows the same order, pc 0.30 ns or more after p2e (run: conv). SR latches keep each decision for the next p1, where it selects VREFP, VREFN or VCM for the MDAC's sampling capacitors.
 
-The logic is clocked by p2 rising. A conversion takes 11 periods, and conversions run back to back. DOUT changes once a conversion and holds for 11 periods, VALID rises one period later and falls 5 periods after that, so DOUT can be taken at VALID rising or anywhere while VALID is high. VALID rises 13 periods after the end of the sample. RST_N clears the logic at once, and its release passes two flip-flops clocked by p2, so a release close to a p2 edge cannot leave the sequencer and the correction a cycle apart. The first conversion after RST_N rises is not flagged. With RST_N released 2.25 periods into the converter run, the first flagged code comes at 27.3 us (run: conv).
+The logic is clocked by p2 rising. A conversion takes 11 periods, and conversions run back to back. DOUT changes once a conversion and holds for 11 periods, VALID rises one period later and falls 5 periods after that, so DOUT can be taken at VALID rising or anywhere while VALID is high. VALID rises 13 periods after the end of the sample. RST_N clears the logic at once, and its release passes two flip-flops clocked by p2, so a release close to a p2 edge cannot leave the sequencer and the correction a cycle apart. The first conversion after RST_N rises is flagged like every other, because both amplifiers store their offsets in their own phases between the release and the first sample, and the bias has settled long before. With RST_N held low for the first half period of the converter run, the first sample ends 4 periods in and its code is flagged at 15.47 us (run: conv). From a 1 us supply ramp with RST_N released one period after the ramp, the first code at 0.15 V comes at 17.28 us and equals the ideal loop's 665 (run: power). RST_N needs no low time after the supply reaches 1.7 V, since a release at that instant still gives 665 as the first code, both 0.944 us into the ramp at tt and at the end of the ramp at ss_cold, where the supply is 1.7 V (runs: power at tt and at ss_cold with its release parameter set to 0.944 and 1.0 us).
 
 For an ideal stage the code is floor(Vin/LSB + 512) with LSB = 2 x VREF / 1024 = 0.977 mV, except that inputs within about 0.12 mV below a code edge may read one code high (the loop's transfer lies 0 to +1 LSB above the ideal one, tests/test_ideal.py). The converter codes the ten inputs within 1 LSB of the ideal loop at all five corners (run: conv). Inputs beyond the range code 1023 or 0, and a conversion right after one at +-0.8 V is within 1 LSB (run: over_range).
 

@@ -2,7 +2,8 @@
 // 2^(11-k) at the edge that starts slot k, and D11 at slot 0 completes
 // S = sum D(k) 2^(11-k) and CODE = floor((S + 2048) / 4), clipped to 0..1023.
 // DOUT takes the code at slot 1 and holds it for 11 periods. VALID rises at slot 2
-// and falls at slot 7, a pulse a conversion; the first conversion after reset is not flagged.
+// and falls at slot 7, a pulse a conversion. The first conversion after reset is flagged
+// like every other, since both OTAs store their offsets before its sample.
 `timescale 1ns/1ps
 module badc_correct (
     input  logic       clk,
@@ -19,7 +20,6 @@ module badc_correct (
     logic [9:0]         result;
     logic               started;
     logic               complete;
-    logic               armed;
     logic               flagged;
 
     assign term    = (slot == 4'd0) ? 13'(decision) : 13'(decision) <<< (4'd11 - slot);
@@ -34,7 +34,6 @@ module badc_correct (
             valid    <= 1'b0;
             started  <= 1'b0;
             complete <= 1'b0;
-            armed    <= 1'b0;
             flagged  <= 1'b0;
         end else begin
             // shift-add
@@ -53,8 +52,7 @@ module badc_correct (
             // output update
             if (slot == 4'd1) begin
                 if (complete) code <= result;
-                flagged  <= complete && armed;
-                armed    <= armed || complete;
+                flagged  <= complete;
                 complete <= 1'b0;
                 started  <= 1'b1;
             end

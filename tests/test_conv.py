@@ -1,6 +1,8 @@
+from pathlib import Path
+
 import pytest
 
-from benches.conv import code_error, first_code, read_outputs
+from benches.conv import code_error, deck, first_code, read_outputs
 from model.ideal import loop_code
 
 PERIOD = 909e-9
@@ -75,3 +77,11 @@ def test_garbled_and_empty_tables_fail(tmp_path):
     (tmp_path / "text.txt").write_text("time valid\n" * 3)
     with pytest.raises(ValueError):
         read_outputs(tmp_path / "text.txt")
+
+
+def test_deck_ends_after_the_first_code_with_a_longer_step():
+    text = deck(0.15, "header.spice", "cells.spice", Path("/root"), PERIOD)
+    assert f"tran 2n {18 * PERIOD:.6e} 0 1e-08" in text
+    # the tolerance comes from the configuration, never from the deck
+    assert "reltol" not in text and "abstol" not in text
+    assert "pwl(0 0 {0.5*period} 0 {0.5*period + tedge} {vdd})" in text

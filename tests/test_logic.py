@@ -24,10 +24,10 @@ def run_logic(tmp_path, streams):
 
 def test_codes_match_shift_add(tmp_path):
     streams = [decisions(vin) for vin in INPUTS]
-    # the first conversion after reset is not flagged VALID
-    assert run_logic(tmp_path, streams) == [correct(stream) for stream in streams[1:]]
+    # the first conversion after reset is flagged like the others
+    assert run_logic(tmp_path, streams) == [correct(stream) for stream in streams]
 
 
 def test_carry_and_extremes(tmp_path):
     streams = [[1] * 11, [-1] * 11, [0] * 11, [1] + [-1] * 10, [-1] + [1] * 10]
-    assert run_logic(tmp_path, streams) == [correct(stream) for stream in streams[1:]]
+    assert run_logic(tmp_path, streams) == [correct(stream) for stream in streams]

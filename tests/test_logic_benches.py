@@ -15,13 +15,12 @@ def good_trace(streams=STREAMS):
     def at(time, **values):
         events.setdefault(round(time, 3), {}).update(values)
 
-    for n, (start, stream) in enumerate(zip(starts, streams)):
+    for start, stream in zip(starts, streams):
         at(start + 9 * PERIOD, samp=1)
         at(start + 10 * PERIOD, samp=0)
         at(start + 11 * PERIOD, code=correct(stream))
-        if n > 0:
-            at(start + 12 * PERIOD, valid=1)
-            at(start + 17 * PERIOD, valid=0)
+        at(start + 12 * PERIOD, valid=1)
+        at(start + 17 * PERIOD, valid=0)
 
     state = {"valid": 0, "samp": 0, "code": 0}
     changes = [(0.0, 0, 0, 0)]
@@ -55,9 +54,9 @@ def test_clean_trace_passes():
 
 def test_valid_edges_known_answer():
     rising, falling = logic_tb.edges(good_trace().changes, 1)
-    assert [time for time, _ in rising] == [4086.0 + 11 * PERIOD * n + 12 * PERIOD for n in (1, 2, 3)]
-    assert [time for time, _ in falling] == [4086.0 + 11 * PERIOD * n + 17 * PERIOD for n in (1, 2, 3)]
-    assert [code for _, code in rising] == [correct(stream) for stream in STREAMS[1:]]
+    assert [time for time, _ in rising] == [4086.0 + 11 * PERIOD * n + 12 * PERIOD for n in (0, 1, 2, 3)]
+    assert [time for time, _ in falling] == [4086.0 + 11 * PERIOD * n + 17 * PERIOD for n in (0, 1, 2, 3)]
+    assert [code for _, code in rising] == [correct(stream) for stream in STREAMS]
 
 
 def test_swapped_valid_level_fails():
@@ -78,12 +77,12 @@ def test_wrong_sign_stream_fails():
     assert logic_tb.check(good_trace(), mirrored)
 
 
-def test_first_conversion_flagged_fails():
+def test_first_conversion_without_valid_fails():
     trace = good_trace()
     start = trace.starts[0]
-    changes = trace.changes + [(start + 12 * PERIOD, 1, 0, correct(STREAMS[0])),
-                               (start + 17 * PERIOD, 0, 0, correct(STREAMS[0]))]
-    failures = logic_tb.check(with_changes(trace, changes), STREAMS)
+    dropped = [(time, 0 if start + 12 * PERIOD <= time < start + 17 * PERIOD else valid, samp, code)
+               for time, valid, samp, code in trace.changes]
+    failures = logic_tb.check(with_changes(trace, dropped), STREAMS)
     assert any("conversion 0" in message for message in failures)
 
 

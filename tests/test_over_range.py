@@ -1,7 +1,8 @@
 import pytest
 
-from benches.conv import crossings, input_sources, pc_after_p2e, valid_codes
-from benches.over_range import SEQUENCE, droop, judge, schedule, tag, target
+from benches.conv import (FIRST_SAMPLE, PERIODS, VALID_AFTER_SAMPLE, crossings, input_sources, pc_after_p2e,
+                          sequence_codes, sequence_periods, valid_codes)
+from benches.over_range import SEQUENCE, clock_stop, droop, judge, schedule, tag, target
 from model.ideal import loop_code
 
 PERIOD = 909e-9
@@ -74,10 +75,33 @@ def test_too_few_codes_fail():
 
 
 def test_schedule_steps_between_samples():
-    steps = schedule([0.6, -0.45], PERIOD)
-    assert steps[0] == (0.0, 0.0)
-    assert [vin for _, vin in steps] == [0.0, 0.6, -0.45]
+    steps = schedule([0.6, -0.45, 0.8], PERIOD)
+    assert steps[0] == (0.0, 0.6)
+    assert [vin for _, vin in steps] == [0.6, -0.45, 0.8]
     assert steps[2][0] - steps[1][0] == pytest.approx(11 * PERIOD)
+
+    # every step at least five periods from the end of every sample
+    sample_ends = [(FIRST_SAMPLE + 11 * k) * PERIOD for k in range(3)]
+    for time, _ in steps[1:]:
+        assert min(abs(time - end) for end in sample_ends) >= 5 * PERIOD
+
+
+def test_sequence_codes_pair_each_pulse_with_its_conversion():
+    rises = [(FIRST_SAMPLE + VALID_AFTER_SAMPLE + 11 * k) * PERIOD for k in range(3)]
+    rows = outputs([(rise, code) for rise, code in zip(rises, (1023, 5, 600))], stop=sequence_periods(3) * PERIOD)
+    assert [code for _, code in sequence_codes(rows, 1.8, PERIOD, 3)] == [1023, 5, 600]
+
+    # a pulse missing from the first conversion shifts the rest, which is refused
+    rows = outputs([(rise, code) for rise, code in zip(rises[1:], (5, 600))], stop=sequence_periods(3) * PERIOD)
+    with pytest.raises(ValueError):
+        sequence_codes(rows, 1.8, PERIOD, 2)
+    with pytest.raises(ValueError):
+        sequence_codes(rows, 1.8, PERIOD, 3)
+
+
+def test_run_reads_the_last_code():
+    assert sequence_periods(1) == PERIODS
+    assert clock_stop(SEQUENCE) == FIRST_SAMPLE + 5 * 11 + VALID_AFTER_SAMPLE + 1
 
 
 def test_tags():
