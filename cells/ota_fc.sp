@@ -89,6 +89,8 @@ XMR4P outn reset_b vcm vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 XMR5N cmo rst bias_p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMR5P cmo reset_b bias_p vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* differential load that sets the crossover in the unity-gain phases
-XCD1 outp outn sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
+* differential load that sets the crossover in the unity-gain phases, one capacitor a half in
+* antiparallel so that each output carries one bottom plate
+XCD1 outp outn sky130_fd_pr__cap_mim_m3_1 w=8.0 l=9.08
+XCD2 outn outp sky130_fd_pr__cap_mim_m3_1 w=8.0 l=9.08
 .ends ota_fc

@@ -217,16 +217,20 @@ def draw_mdac_core(workdir):
         kit.rect(core, kit.MET3, min(edge, drop_x) - 0.05, sm_pin_y - 0.2, max(edge, drop_x) + 0.05, sm_pin_y + 0.2)
         kit.label(core, "met4", names["sm"], sm_x, sm_y)
 
-    # OTA: side pins down to the bus in the gap beside it, the rest are ports in place
+    # OTA: side pins down to the bus in the gaps on both sides, the rest are ports in place.
+    # The right-hand risers carry no current of note; they are there so that smn's drop passes
+    # the same clock risers as smp's.
     side_nets = [net for net in ("vss", "vdd", "p1", "p1b", "p2", "p2b", "vcm") if net in ota_pins]
     for k, net in enumerate(side_nets):
         x, y, metal = ota_pins[net][0]
         gy = ota_bottom - ota_y0 + y
-        riser = ota_x0 - 0.9 * (k + 1)
         lower = "met1" if metal == "met1" else "met2"
-        kit.rect(core, kit.METAL_LAYER[lower], riser - 0.3, gy - 0.2, ota_x0 + 0.1, gy + 0.2)
-        kit.via_stack(core, lower, "met3", riser - 0.3, gy - 0.3, riser + 0.3, gy + 0.3)
-        drop(core, "met3", riser, gy, net)
+        for sign in (1, -1):
+            riser = sign * (ota_x0 - 0.9 * (k + 1))
+            x0, x1 = sorted((sign * (ota_x0 - 0.9 * (k + 1) - 0.3), sign * (ota_x0 + 0.1)))
+            kit.rect(core, kit.METAL_LAYER[lower], x0, gy - 0.2, x1, gy + 0.2)
+            kit.via_stack(core, lower, "met3", riser - 0.3, gy - 0.3, riser + 0.3, gy + 0.3)
+            drop(core, "met3", riser, gy, net)
     for net in ("outp", "outn", "cmo", "cmi", "ibias", "rst"):
         x, y, metal = ota_pins[net][0]
         kit.label(core, metal, net, x, ota_bottom - ota_y0 + y)

@@ -32,7 +32,7 @@ KINDS = {
     "sp1": (PFET, dict(w=1, l=0.15, nf=1, botc=0)),
     "c85": (MIM, dict(w=8.51, l=8.51)),                     # XC1/XC2
     "c60": (MIM, dict(w=5.97, l=5.97)),                     # XC3/XC4
-    "c172": (MIM, dict(w=17.2, l=17.2)),                    # XCD1
+    "c150": (MIM, dict(w=8.0, l=9.08)),                     # XCD1/XCD2
 }
 
 GAP = 0.7          # between device rings in a row (implants 0.45 apart)
@@ -43,6 +43,7 @@ X_R1 = 6.96        # the band's innermost switches, XMR1 and XMR2
 RING_STRAP = 0.335 # the pfet cascodes' vdd straps, in from the inner end of their rings
 EDGE = 28.6        # half width of the cell
 STRAP_X = 28.0     # vss straps from the bottom rail to the top vss line
+RISER_X = 1.2      # the input risers, over XMB3's gates
 
 
 def snap(value):
@@ -304,12 +305,13 @@ def draw_ota_fc(workdir, stage="all"):
     y_j1 = snap(y_vsst1 + 0.6)      # rop jog
     y_j2 = snap(y_j1 + 0.8)         # rcp jog
     y_cap = snap(y_j2 + 1.8)        # bottom of the cap row's met3
-    gcd = geos["c172"]
-    xcd = -(gcd.capm[0] + gcd.capm[2]) / 2
-    cd = place("XCD1", "c172", xcd, y_cap - gcd.met3[1])
+    # The differential load is two capacitors in antiparallel, one a half, so that each output
+    # has one bottom plate over the substrate. Their contact strips face each other at the centre.
+    gcd = geos["c150"]
+    cd = place("XCD1", "c150", -(0.225 + gcd.met3[2]), y_cap - gcd.met3[1])
+    place("XCD2", "c150", 0.225 + gcd.met3[2], y_cap - gcd.met3[1], mirror=True)
     g85 = geos["c85"]
-    # C2 is mirrored, so its contact strip faces XCD1's: keep the two plates' met3 0.45 apart there
-    x_c1 = -(cd.met3[2] + 0.45 + g85.met3[2])
+    x_c1 = cd.met3[0] - 1.14 - g85.met3[2]
     c1 = place("XC1", "c85", x_c1, y_cap - g85.met3[1])
     place("XC2", "c85", -x_c1, y_cap - g85.met3[1], mirror=True)
     g60 = geos["c60"]
@@ -317,7 +319,7 @@ def draw_ota_fc(workdir, stage="all"):
     x_c3 = -19.5
     place("XC3", "c60", x_c3, y_c3 - g60.met3[1])
     place("XC4", "c60", -x_c3, y_c3 - g60.met3[1], mirror=True)
-    y_top = snap(max(cd.met3[3], devs["XC3"].met3[3]) + 0.5)
+    y_top = snap(max(cd.met3[3] + 1.0, devs["XC3"].met3[3]) + 0.5)
 
     plan = dict(y_vss0=y_vss0, y_vss1=y_vss1, y_ibias=y_ibias, y_cascn=y_cascn, y_t1=y_t1, y_t2=y_t2, y_t3=y_t3,
                 y_t4=y_t4, y_vdd0=y_vdd0, y_vdd1=y_vdd1, tracks=tracks, y_vsst0=y_vsst0, y_vsst1=y_vsst1,
@@ -516,7 +518,7 @@ def bias(paint, devs, plan):
     # ibias: every R4 gate, XMB0 as the diode; the track runs to the left edge for the port
     diode(paint, devs["XMB0"], 1, "top")
     xs = [tab(paint, devs[n], "top", yi) for n in ("XMB0", "XMB1", "XMB2", "XM12", "XM13")]
-    paint.hwire(kit.MET2, -EDGE, max(xs) + 0.3, yi, M2W)
+    paint.hwire(kit.MET2, -EDGE, EDGE, yi, M2W)
     # XM3's gate bar is up in the R3 zone: a met3 drop to the track, beside the tail link at x = 0
     m3 = devs["XM3"]
     b = bar(paint, m3, "top")
@@ -533,29 +535,42 @@ def bias(paint, devs, plan):
     paint.stack12(x, y)
     paint.vwire(kit.MET3, x, y, yn, M3W)
     paint.via2(x, yn)
+    # A blind copy of the link on the right passes inn as the link passes inp.
+    paint.vwire(kit.MET3, -x, y, yn, M3W)
+    paint.box(kit.MET3, -x, y, 0.37, 0.37)
+    paint.via2(-x, yn)
     # bias_p: XMB3 is the diode; XM4, XM5 and XMB4 gates; XMB1 feeds it from R4
     diode(paint, devs["XMB3"], 1, "bottom")
     xs = [tab(paint, devs[n], "bottom", t1) for n in ("XMB3", "XMB4", "XM4", "XM5")]
     xs += [x for x in plan["bias_p_x"]]
-    paint.hwire(kit.MET2, min(xs) - 0.3, max(xs) + 0.3, t1, M2W)
+    reach = max(abs(x) for x in xs) + 0.3
+    paint.hwire(kit.MET2, -reach, reach, t1, M2W)
     b1 = devs["XMB1"]
     x, y = b1.sx(1), mid(b1.diff)
     paint.stack12(x, y)
     paint.vwire(kit.MET3, x, y, t1, M3W)
     paint.via2(x, t1)
+    # bias_p and cascode_p each rise on a mirrored pair of links, one of them blind at the
+    # bottom, so that inp and inn pass the same nets on their way up
+    paint.vwire(kit.MET3, -x, y, t1, M3W)
+    paint.via2(-x, t1)
     # cascode_p: XMB6 is the diode; XM8 and XM9 gates; XMB2 feeds it
     diode(paint, devs["XMB6"], 0, "bottom")
     xs = [tab(paint, devs["XMB6"], "bottom", t3)]
     xs += [tab(paint, devs[n], "top", t3) for n in ("XM8", "XM9")]
     b2 = devs["XMB2"]
     x, y = b2.sx(0), mid(b2.diff)
-    paint.stack12(x, y)
-    paint.vwire(kit.MET3, x, y, t3, M3W)
-    paint.via2(x, t3)
-    paint.hwire(kit.MET2, min(xs + [x]) - 0.3, max(xs + [x]) + 0.3, t3, M2W)
+    x_link = snap(x + 1.7)
+    paint.via1(x, y)
+    paint.hwire(kit.MET2, x, x_link, y, M2W)
+    paint.via2(x_link, y)
+    for xl in (x_link, -x_link):
+        paint.vwire(kit.MET3, xl, y, t3, M3W)
+        paint.via2(xl, t3)
+    paint.hwire(kit.MET2, min(xs + [-x_link]) - 0.3, max(xs + [x_link]) + 0.3, t3, M2W)
     # cmi: XM6 and XM7 gates; the track runs to the left edge for the port
     xs = [tab(paint, devs[n], "bottom", plan["y_t2"]) for n in ("XM6", "XM7")]
-    paint.hwire(kit.MET2, -EDGE, max(xs) + 0.3, plan["y_t2"], M2W)
+    paint.hwire(kit.MET2, -EDGE, EDGE, plan["y_t2"], M2W)
 
 
 def input_pair(paint, devs, plan):
@@ -568,14 +583,24 @@ def input_pair(paint, devs, plan):
     paint.via2(0.0, y3)
     paint.via2(0.0, y_lo)
     paint.vwire(kit.MET3, 0.0, y3, y_lo, M3W)
-    # input gates: tab to T4, met2 jog to the band's input line, met3 up to the band
+    # input gates: tab to T4, then met3 straight up over XMB3 and across to the band's input
+    # line. XMB3 is the one R1 device that is its own mirror image; beside it XMB4 and XMB6
+    # have different gates, and a riser over either would see one bias net on one side only.
     t4 = plan["y_t4"]
+    y_band = plan["band_p_mid"]
     for dev, x_line in ((m1, plan["inp_x"]), (m2, -plan["inp_x"])):
-        x = tab(paint, dev, "top", t4)
-        paint.hwire(kit.MET2, x, x_line, t4, M2W)
-        paint.via1(x, t4, m1=None, m2=(0.32, 0.32))
-        paint.via2(x_line, t4)
-        paint.vwire(kit.MET3, x_line, t4, plan["band_p_mid"], M3W)
+        x_tab = tab(paint, dev, "top", t4)
+        x = snap(math.copysign(RISER_X, x_line))
+        plan["riser_" + ("inp" if dev is m1 else "inn")] = x
+        y_via = snap(plan["y_vdd0"] - 0.3)
+        paint.via2(x_tab, t4)
+        paint.hwire(kit.MET3, x_tab, x, t4, M3W)
+        paint.via3(x, t4)
+        paint.vwire(kit.MET4, x, t4, y_via, M3W)
+        paint.via3(x, y_via)
+        paint.vwire(kit.MET3, x, y_via, y_band + M3W / 2, M3W)
+        paint.hwire(kit.MET3, x, x_line, y_band, M3W)
+        paint.vwire(kit.MET2, x, plan["y_t1"] + 0.5, plan["y_vdd0"] + 0.1, 1.0)
 
 
 def folding(paint, devs, plan):
@@ -684,7 +709,7 @@ def caps(paint, devs, plan, lines):
     """Refresh and sensing nets to the MIM capacitors."""
     yn_mid = plan["band_n_mid"]
     y_cap = plan["y_cap"]
-    cd = devs["XCD1"]
+    cd_p, cd_n = devs["XCD1"], devs["XCD2"]
     done_cmo = set()
     for xl, net in sorted(lines.items()):
         sign = -1 if xl < 0 else 1
@@ -713,11 +738,24 @@ def caps(paint, devs, plan, lines):
             yv = snap(y_cap - 1.5)
             paint.vwire(kit.MET3, xc, yn_mid, yv, M3W)
             top_plate(paint, xc, yv, c_sense, sign)
-    # XCD1: top plate to C1's bottom contact (outp), its bottom contact to C2's (outn), on met4
+    # Each load capacitor's top plate goes to the sensing capacitor's contact beside it on met4.
+    # Their bottom contacts cross to the other half's top plate, outn over the top and outp
+    # under the bottom, since the two cannot cross on one metal.
     c1, c2 = devs["XC1"], devs["XC2"]
     y0, y1 = snap(y_cap + 3.0), snap(y_cap + 5.0)
-    paint.rect(kit.MET4, c1.contact[0], y0, cd.plate[0] + 0.5, y1)
-    paint.rect(kit.MET4, cd.contact[0], y0, c2.contact[2], y1)
+    paint.rect(kit.MET4, c1.contact[0], y0, cd_p.plate[0] + 0.5, y1)
+    paint.rect(kit.MET4, cd_n.plate[2] - 0.5, y0, c2.contact[2], y1)
+    x_in = snap(cd_n.plate[0] + 0.3)
+    over = snap(cd_p.met3[3] + 0.5)
+    x_p = snap((cd_p.contact[0] + cd_p.contact[2]) / 2)
+    paint.vwire(kit.MET4, x_p, cd_p.contact[3] - 0.2, over + 0.2, 0.4)
+    paint.hwire(kit.MET4, x_p - 0.2, x_in + 0.2, over, 0.4)
+    paint.vwire(kit.MET4, x_in, cd_n.plate[3] - 0.2, over + 0.2, 0.4)
+    under = snap(cd_p.met3[1] - 0.5)
+    x_n = -x_p
+    paint.vwire(kit.MET4, x_n, under - 0.2, cd_n.contact[1] + 0.2, 0.4)
+    paint.hwire(kit.MET4, -x_in - 0.2, x_n + 0.2, under, 0.4)
+    paint.vwire(kit.MET4, -x_in, under - 0.2, cd_p.plate[1] + 0.2, 0.4)
 
 
 def top_plate(paint, x, y, cap, sign):
@@ -739,8 +777,8 @@ def labels(paint, devs, plan):
     kit.label(paint.cell, "met2", "cmi", x, plan["y_t2"])
     kit.label(paint.cell, "met2", "ibias", x, plan["y_ibias"])
     yb = plan["band_p_mid"] - 1.0
-    kit.label(paint.cell, "met3", "inp", plan["inp_x"], plan["y_t4"] + 0.3)
-    kit.label(paint.cell, "met3", "inn", -plan["inp_x"], plan["y_t4"] + 0.3)
+    kit.label(paint.cell, "met3", "inp", plan["riser_inp"], plan["y_vdd1"])
+    kit.label(paint.cell, "met3", "inn", plan["riser_inn"], plan["y_vdd1"])
     kit.label(paint.cell, "met3", "outp", -plan["out_x"], yb)
     kit.label(paint.cell, "met3", "outn", plan["out_x"], yb)
 
