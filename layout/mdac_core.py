@@ -37,6 +37,8 @@ SM_TRACK = 7.5
 SM_DROP = 2.4
 # smp crosses the OTA on met4 between its side pins' clock tracks and its top vss line
 OTA_ENTRY = 45.5
+# the entry's shield over the band's outer switches, from clear of the cmo line to the vss strap
+ENTRY_SHIELD = (21.7, 28.0)
 # height of the csp plate under smp's stub, in um: about 0.3 fF an um
 COMPENSATION = 0.4
 # where the csp shield rises to the array's clock shield, clear of the array's plate pins
@@ -216,6 +218,10 @@ def draw_mdac_core(workdir):
         edge = place_half(side, half_w, 0)[0]
         kit.rect(core, kit.MET3, min(edge, drop_x) - 0.05, sm_pin_y - 0.2, max(edge, drop_x) + 0.05, sm_pin_y + 0.2)
         kit.label(core, "met4", names["sm"], sm_x, sm_y)
+        # Over the band's outer ends the halves differ (the reset inverter on the left, XMR5 on the
+        # right), so a met3 strip from the OTA's vss strap lies under each entry there.
+        x0, x1 = sorted((sign * ENTRY_SHIELD[0], sign * ENTRY_SHIELD[1]))
+        kit.rect(core, kit.MET3, x0, entry_y - 0.4, x1, entry_y + 0.4)
 
     # OTA: side pins down to the bus in the gaps on both sides, the rest are ports in place.
     # The right-hand risers carry no current of note; they are there so that smn's drop passes

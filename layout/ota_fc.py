@@ -600,7 +600,10 @@ def input_pair(paint, devs, plan):
         paint.via3(x, y_via)
         paint.vwire(kit.MET3, x, y_via, y_band + M3W / 2, M3W)
         paint.hwire(kit.MET3, x, x_line, y_band, M3W)
-        paint.vwire(kit.MET2, x, plan["y_t1"] + 0.5, plan["y_vdd0"] + 0.1, 1.0)
+    # one met2 plate off the vdd rail under both risers through R1, out to XMB4's and XMB6's
+    # edges, whose gates and tabs differ (bias_p on the left, cascode_p on the right)
+    reach = snap(devs["XMB3"].tap[2] + 0.45)
+    paint.rect(kit.MET2, -reach, plan["y_t1"] + 0.5, reach, plan["y_vdd0"] + 0.1)
 
 
 def folding(paint, devs, plan):
@@ -695,6 +698,11 @@ def cmfb(paint, devs, plan):
             paint.via2(xl, yp_mid)
             paint.vwire(kit.MET3, xl, plan["y_t1"], yp_mid, M3W)
             paint.via2(xl, plan["y_t1"])
+    # XMR5's bias_p drop has no partner in the left half, where XMR0's outer strip is a supply:
+    # a copy open at the top passes fold_p as the drop passes fold_n
+    x_outer = max(x for x, net in lines.items() if net == "bias_p")
+    paint.vwire(kit.MET3, -x_outer, plan["y_t1"], yp_mid + 0.185, M3W)
+    paint.via2(-x_outer, plan["y_t1"])
     # up to the capacitors (met3 from the nfet row's level)
     for xl, net in lines.items():
         up = net in ("rop", "ron", "rcp", "rcn") or (net == "cmo" and xl == min(
