@@ -15,8 +15,12 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # Supplies, clocks, selects and references run in a bus under the core, one met2 track a net,
 # from the bottom up. Every block drops onto it from its own pins.
+# The references sit on either side of vcm between two grounded guards, so that each has the
+# same neighbours.
 BUS = ["vss", "vdd", "p1", "p1b", "p2", "p2b", "p2e", "p2eb", "selp", "selpb", "seln", "selnb",
-       "selz", "selzb", "vcm", "vrefp", "vrefn"]
+       "selz", "selzb", "guard_low", "vrefn", "vcm", "vrefp", "guard_high"]
+GUARDS = ("guard_low", "guard_high")
+REFERENCES = ("vrefp", "vrefn")
 SUPPLY_WIDTH = 1.2
 TRACK_WIDTH = 0.4
 TRACK_PITCH = 0.9
@@ -89,7 +93,10 @@ def bus_top():
 def drop(cell, metal, x, y_from, net, width=0.4):
     """A vertical wire on met3 or met4 from y_from down to the net's track, with its via stack."""
     centre, _ = bus_track(net)
-    kit.rect(cell, kit.METAL_LAYER[metal], x - width / 2, centre - 0.3, x + width / 2, y_from)
+    # The upper reference's drops and vcm's run on, open, past the lower reference's track, so
+    # that both references see the same drops beside them and the same crossings.
+    bottom = min(bus_track(ref)[0] for ref in REFERENCES) if net in REFERENCES + ("vcm",) else centre
+    kit.rect(cell, kit.METAL_LAYER[metal], x - width / 2, bottom - 0.3, x + width / 2, y_from)
     kit.via_stack(cell, "met2", metal, x - 0.3, centre - 0.3, x + 0.3, centre + 0.3)
 
 
@@ -124,7 +131,8 @@ def draw_mdac_core(workdir):
     for net in BUS:
         centre, width = bus_track(net)
         kit.rect(core, kit.MET2, left, centre - width / 2, right, centre + width / 2)
-        kit.label(core, "met2", net, left + 0.3, centre)
+        if net not in GUARDS:
+            kit.label(core, "met2", net, left + 0.3, centre)
 
     # switch halves: bottom pins onto the bus, plates up to the array, ports labelled in place
     for side in ("p", "n"):
@@ -147,6 +155,10 @@ def draw_mdac_core(workdir):
             x0, x1 = sorted((outer - sign * 0.2, gx))
             kit.rect(core, kit.MET3, x0, gy - 0.2, x1, gy + 0.2)
             drop(core, "met3", outer, gy + 0.2, pin)
+            if pin == "vss":
+                for guard in GUARDS:
+                    centre, _ = bus_track(guard)
+                    kit.via_stack(core, "met2", "met3", outer - 0.3, centre - 0.3, outer + 0.3, centre + 0.3)
 
     # array supplies, clock route and summing nodes
     array_pins = pins(array)
