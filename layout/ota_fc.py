@@ -44,6 +44,9 @@ RING_STRAP = 0.335 # the pfet cascodes' vdd straps, in from the inner end of the
 EDGE = 28.6        # half width of the cell
 STRAP_X = 28.0     # vss straps from the bottom rail to the top vss line
 RISER_X = 1.2      # the input risers, over XMB3's gates
+RISER_LIFT = 3.0   # the risers' run across to the band's input lines, above its p row
+TAB_INNER = 5.3    # XMB6's gate tab and its open copy on the left
+TAB_OUTER = 8.0    # XMB4's gate tab and its open copy on the right
 
 
 def snap(value):
@@ -541,7 +544,13 @@ def bias(paint, devs, plan):
     paint.via2(-x, yn)
     # bias_p: XMB3 is the diode; XM4, XM5 and XMB4 gates; XMB1 feeds it from R4
     diode(paint, devs["XMB3"], 1, "bottom")
-    xs = [tab(paint, devs[n], "bottom", t1) for n in ("XMB3", "XMB4", "XM4", "XM5")]
+    xs = [tab(paint, devs[n], "bottom", t1) for n in ("XMB3", "XM4", "XM5")]
+    # XMB4 (bias_p) and XMB6 (cascode_p) face each other across the centre with different gates.
+    # Their tabs sit at mirrored places with an open copy of the other net's tab opposite, so
+    # that the inputs below R1 see both nets alike.
+    xs.append(tab(paint, devs["XMB4"], "bottom", t1, x=-TAB_OUTER))
+    paint.vwire(kit.MET1, TAB_OUTER, t1, devs["XMB4"].pads("bottom")[0][1], M1W)
+    paint.via1(TAB_OUTER, t1)
     xs += [x for x in plan["bias_p_x"]]
     reach = max(abs(x) for x in xs) + 0.3
     paint.hwire(kit.MET2, -reach, reach, t1, M2W)
@@ -556,7 +565,9 @@ def bias(paint, devs, plan):
     paint.via2(-x, t1)
     # cascode_p: XMB6 is the diode; XM8 and XM9 gates; XMB2 feeds it
     diode(paint, devs["XMB6"], 0, "bottom")
-    xs = [tab(paint, devs["XMB6"], "bottom", t3)]
+    xs = [tab(paint, devs["XMB6"], "bottom", t3, x=TAB_INNER)]
+    paint.vwire(kit.MET1, -TAB_INNER, t3, devs["XMB4"].pads("bottom")[0][1] - 0.3, M1W)
+    paint.via1(-TAB_INNER, t3)
     xs += [tab(paint, devs[n], "top", t3) for n in ("XM8", "XM9")]
     b2 = devs["XMB2"]
     x, y = b2.sx(0), mid(b2.diff)
@@ -598,12 +609,23 @@ def input_pair(paint, devs, plan):
         paint.via3(x, t4)
         paint.vwire(kit.MET4, x, t4, y_via, M3W)
         paint.via3(x, y_via)
-        paint.vwire(kit.MET3, x, y_via, y_band + M3W / 2, M3W)
-        paint.hwire(kit.MET3, x, x_line, y_band, M3W)
-    # one met2 plate off the vdd rail under both risers through R1, out to XMB4's and XMB6's
-    # edges, whose gates and tabs differ (bias_p on the left, cascode_p on the right)
-    reach = snap(devs["XMB3"].tap[2] + 0.45)
-    paint.rect(kit.MET2, -reach, plan["y_t1"] + 0.5, reach, plan["y_vdd0"] + 0.1)
+        # across to the band's line clear of R1, where the left half has XMB4's bias_p gates
+        # and the right XMB6's cascode_p gate
+        y_across = snap(y_band + RISER_LIFT)
+        paint.vwire(kit.MET3, x, y_via, y_across + M3W / 2, M3W)
+        paint.hwire(kit.MET3, x, x_line + math.copysign(M3W / 2, x_line), y_across, M3W)
+        paint.vwire(kit.MET3, x_line, y_band, y_across + M3W / 2, M3W)
+    # One met2 plate off the vdd rail over the middle of R1, under both risers. XMB4 and XMB6
+    # have different gates (bias_p on the left, cascode_p on the right). The plate leaves a
+    # hole on each side for the cascode_n link's pad.
+    b4 = devs["XMB4"]
+    reach = snap(-b4.tap[0])
+    y0, y1 = plan["y_t1"] + 0.5, plan["y_vdd0"] + 0.1
+    x_hole, y_hole = -b4.sx(1), mid(b4.diff)
+    paint.rect(kit.MET2, -reach, y0, reach, y_hole - 0.5)
+    paint.rect(kit.MET2, -reach, y_hole + 0.5, reach, y1)
+    for x0, x1 in ((-reach, -x_hole - 0.5), (-x_hole + 0.5, x_hole - 0.5), (x_hole + 0.5, reach)):
+        paint.rect(kit.MET2, x0, y_hole - 0.5, x1, y_hole + 0.5)
 
 
 def folding(paint, devs, plan):
