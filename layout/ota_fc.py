@@ -44,7 +44,6 @@ RING_STRAP = 0.335 # the pfet cascodes' vdd straps, in from the inner end of the
 EDGE = 28.6        # half width of the cell
 STRAP_X = 28.0     # vss straps from the bottom rail to the top vss line
 RISER_X = 1.2      # the input risers, over XMB3's gates
-RISER_LIFT = 3.0   # the risers' run across to the band's input lines, above its p row
 TAB_INNER = 5.3    # XMB6's gate tab and its open copy on the left
 TAB_OUTER = 8.0    # XMB4's gate tab and its open copy on the right
 
@@ -594,9 +593,10 @@ def input_pair(paint, devs, plan):
     paint.via2(0.0, y3)
     paint.via2(0.0, y_lo)
     paint.vwire(kit.MET3, 0.0, y3, y_lo, M3W)
-    # input gates: tab to T4, then met3 straight up over XMB3 and across to the band's input
-    # line. XMB3 is the one R1 device that is its own mirror image; beside it XMB4 and XMB6
-    # have different gates, and a riser over either would see one bias net on one side only.
+    # input gates: tab to T4, a met3 jog in to the riser, met4 up over XMB3, and met3 across
+    # to the band's input line. XMB3 is the one R1 device that is its own mirror image; beside
+    # it XMB4 and XMB6 have different gates, and a riser over either would see one bias net on
+    # one side only.
     t4 = plan["y_t4"]
     y_band = plan["band_p_mid"]
     for dev, x_line in ((m1, plan["inp_x"]), (m2, -plan["inp_x"])):
@@ -609,12 +609,9 @@ def input_pair(paint, devs, plan):
         paint.via3(x, t4)
         paint.vwire(kit.MET4, x, t4, y_via, M3W)
         paint.via3(x, y_via)
-        # across to the band's line clear of R1, where the left half has XMB4's bias_p gates
-        # and the right XMB6's cascode_p gate
-        y_across = snap(y_band + RISER_LIFT)
-        paint.vwire(kit.MET3, x, y_via, y_across + M3W / 2, M3W)
-        paint.hwire(kit.MET3, x, x_line + math.copysign(M3W / 2, x_line), y_across, M3W)
-        paint.vwire(kit.MET3, x_line, y_band, y_across + M3W / 2, M3W)
+        # across over the band's p row, below its clock tracks
+        paint.vwire(kit.MET3, x, y_via, y_band + M3W / 2, M3W)
+        paint.hwire(kit.MET3, x, x_line, y_band, M3W)
     # One met2 plate off the vdd rail over the middle of R1, under both risers. XMB4 and XMB6
     # have different gates (bias_p on the left, cascode_p on the right). The plate leaves a
     # hole on each side for the cascode_n link's pad.
