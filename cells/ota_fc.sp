@@ -91,6 +91,6 @@ XMR5P cmo reset_b bias_p vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.
 
 * differential load that sets the crossover in the unity-gain phases, one capacitor a half in
 * antiparallel so that each output carries one bottom plate
-XCD1 outp outn sky130_fd_pr__cap_mim_m3_1 w=8.0 l=9.08
-XCD2 outn outp sky130_fd_pr__cap_mim_m3_1 w=8.0 l=9.08
+XCD1 outp outn sky130_fd_pr__cap_mim_m3_1 w=8.0 l=18.32
+XCD2 outn outp sky130_fd_pr__cap_mim_m3_1 w=8.0 l=18.32
 .ends ota_fc

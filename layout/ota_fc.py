@@ -32,7 +32,7 @@ KINDS = {
     "sp1": (PFET, dict(w=1, l=0.15, nf=1, botc=0)),
     "c85": (MIM, dict(w=8.51, l=8.51)),                     # XC1/XC2
     "c60": (MIM, dict(w=5.97, l=5.97)),                     # XC3/XC4
-    "c150": (MIM, dict(w=8.0, l=9.08)),                     # XCD1/XCD2
+    "c300": (MIM, dict(w=8.0, l=18.32)),                    # XCD1/XCD2
 }
 
 GAP = 0.7          # between device rings in a row (implants 0.45 apart)
@@ -309,9 +309,9 @@ def draw_ota_fc(workdir, stage="all"):
     y_cap = snap(y_j2 + 1.8)        # bottom of the cap row's met3
     # The differential load is two capacitors in antiparallel, one a half, so that each output
     # has one bottom plate over the substrate. Their contact strips face each other at the centre.
-    gcd = geos["c150"]
-    cd = place("XCD1", "c150", -(0.225 + gcd.met3[2]), y_cap - gcd.met3[1])
-    place("XCD2", "c150", 0.225 + gcd.met3[2], y_cap - gcd.met3[1], mirror=True)
+    gcd = geos["c300"]
+    cd = place("XCD1", "c300", -(0.225 + gcd.met3[2]), y_cap - gcd.met3[1])
+    place("XCD2", "c300", 0.225 + gcd.met3[2], y_cap - gcd.met3[1], mirror=True)
     g85 = geos["c85"]
     x_c1 = cd.met3[0] - 1.14 - g85.met3[2]
     c1 = place("XC1", "c85", x_c1, y_cap - g85.met3[1])
