@@ -62,6 +62,107 @@ The MDAC's capacitors are 2 + 2 units of 250 fF cap_mim_m3_1 a side, common-cent
 
 Every switch that passes a mid-rail signal has its bodies on its signal terminal while it conducts (the nfets in deep n-well) and on its rails while it is open. With the bodies on the rails such a switch passes about 450 kohm per um of gate at 0.9 V at the slow corner, cold, at 1.7 V (a hand run of one transmission gate, not a committed bench), which stalled settling and cost the loops their phase margin. A body left on its signal while open puts a junction between two nodes that can be far apart: on the offset-storage switches it cost 0.6% of gain a pass (run: conv at 0.45 V, which read 969 against 972 before they were switched), and on the residue switches an over-range residue forward-biased them against the bottom plates that follow VIN, so that -0.45 V after +0.8 V coded 89 against 51 (design review, R28). The over-range run now codes that pair right at every corner (run: over_range). Each body now follows its signal through a small switch of its own and goes to its rail through another.
 
+Symmetry of the core
+--------------------
+
+The two halves of the core are mirror images down to the OTA's pins, so that a parasitic reaches one summing node as it reaches the other and leaves no offset. tools/coupling_table.py reads the flat extractions of the OTA and the core and pairs every net of one half with its mirror. A net of one half must couple to a member of a differential pair as its mirror net couples to the other member, and a shared net (clocks, vcm, rails, bias, cmo and cmi) must couple to both members alike. The limit is 10 aF, or 5 aF for a clock. vrefp and vrefn count as mirror nets. Out of 337 comparisons, 9 are outside their limit, by 20 aF at most. The table gives the clocks' couplings to the summing nodes, the outputs' capacitance to vss and every comparison outside its limit (run: coupling_table on the core's extraction). clkc couples to neither summing node.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Coupling
+     - Mirror
+     - aF
+     - Mirror, aF
+     - Limit, aF
+   * - mdac_core
+     - p1 to smp
+     - p1 to smn
+     - 180.8
+     - 180.8
+     - 5
+   * - mdac_core
+     - p1b to smp
+     - p1b to smn
+     - 134.0
+     - 134.0
+     - 5
+   * - mdac_core
+     - p2 to smp
+     - p2 to smn
+     - 302.0
+     - 302.0
+     - 5
+   * - mdac_core
+     - p2b to smp
+     - p2b to smn
+     - 109.0
+     - 109.0
+     - 5
+   * - mdac_core
+     - p2e to smp
+     - p2e to smn
+     - 313.6
+     - 313.6
+     - 5
+   * - mdac_core
+     - p2eb to smp
+     - p2eb to smn
+     - 306.4
+     - 306.4
+     - 5
+   * - ota_fc
+     - outp to vss
+     - outn to vss
+     - 8896.0
+     - 8887.7
+     - 10
+   * - ota_fc
+     - inp to vss
+     - inn to vss
+     - 2298.8
+     - 2283.8
+     - 10
+   * - ota_fc
+     - sink_p to ibias
+     - sink_n to ibias
+     - 879.3
+     - 867.6
+     - 10
+   * - ota_fc
+     - sink_p to vss
+     - sink_n to vss
+     - 2142.3
+     - 2153.4
+     - 10
+   * - mdac_core
+     - outp to smp
+     - outn to smn
+     - 280.5
+     - 260.2
+     - 10
+   * - mdac_core
+     - cmo to smp
+     - cmo to smn
+     - 272.4
+     - 284.3
+     - 10
+   * - mdac_core
+     - the OTA's reset_b to smp
+     - reset_b to smn
+     - 254.4
+     - 244.2
+     - 10
+   * - mdac_core
+     - vcm to vrefp
+     - vcm to vrefn
+     - 8727.4
+     - 8713.9
+     - 10
+
+The sink rows of ota_fc appear again in mdac_core, so they count twice among the 9. XMB0, the ibias diode, is the one bias device without a partner in the other half, and is the likely cause. The difference between outp to smp and outn to smn stayed at 20 aF when the load capacitors were moved 2 um further from the summing nodes' entries, and its cause is not traced yet. With the halves mirrored the offset's mean +- 3 sigma over the 30 seeds lies within -0.217 to +0.223 mV, a mean of +0.003 mV against +0.17 mV on the first drawn core (run: offset).
+
 Power
 -----
 

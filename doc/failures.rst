@@ -101,3 +101,8 @@ cascode_length fault: the drawn OTA cannot take a 0.15 um cascode
 -------------------------------------------------------------------
 
 With the cascode length typed as 0.15 um in the layout script, XM8's fingers stand 0.48 um apart, closer than the drain and source bus contacts allow, so the patched drawing shorted its strips and failed LVS, and the fault would have crashed rather than been caught. The script now places the pfet cascodes from their drain strip and puts their ring straps from the ring's end, which draws the same cell as before, and the fault types 0.5 um in place of 0.75 um in both the netlist and the script. It gives 70.8 dB at ss_hot on the extraction.
+
+mdac_core, ota_fc: the halves were not mirror images at the OTA
+---------------------------------------------------------------
+
+On the first drawn core the offset's mean moved from near 0 to +0.17 mV, and the extraction showed p2 coupling 296 aF to smp against 232 aF to smn. The OTA took its supply and clock pins down to the bus on its left side only, beside smp's drop. Inside the OTA, inp coupled 917 aF to cascode_n against 1 aF for inn, because the bias links from XMB1, XMB2 and XMB4 and the R1 devices XMB4 and XMB6 differed between the two input risers. The 0.6 pF output load was one capacitor, and its bottom plate gave outn 5.1 fF more to the substrate than outp. The OTA's side pins now go down on both sides, each bias link has an open copy in the other half, the input risers rise over XMB3 under a vdd plate, and the load is two capacitors in antiparallel, one a half. The references, which shared one edge of the bus, now sit either side of vcm between grounded guards. The coupling table went from 68 comparisons outside their limit to 9, the largest 20 aF, and the offset's mean is +0.003 mV, with mean +- 3 sigma within -0.217 to +0.223 mV (run: offset).
