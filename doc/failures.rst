@@ -111,3 +111,8 @@ comparator bench: no rising decision to time at ss_cold_high
 ------------------------------------------------------------
 
 At ss_cold_high the decision at 300 ns, 1.2 mV under the taps with the kickback included, stayed high, so the timed rising decision after it had no edge and the run failed without a decide_ns. The same input 400 ns later decided low. From rest the comparator's threshold sits 1.9 mV under the taps at tt and 2.5 mV under at ss_cold_high, so a 1 mV input lies inside the band where the last decision and its kickback set the outcome. The bench now sets the latch low with a decision 10 mV under the threshold before the timed rising one, and prints the threshold from rest (offset_mv, a nine-step bisection) and each timed decision's overdrive beside decide_ns.
+
+mdac_core, ota_fc: the halves were not mirror images at the OTA
+---------------------------------------------------------------
+
+On the first drawn core the offset's mean moved from near 0 to +0.17 mV, and the extraction showed p2 coupling 296 aF to smp against 232 aF to smn. The OTA took its supply and clock pins down to the bus on its left side only, beside smp's drop. Inside the OTA, inp coupled 917 aF to cascode_n against 1 aF for inn, because the bias links from XMB1, XMB2 and XMB4 and the R1 devices XMB4 and XMB6 differed between the two input risers. The 0.6 pF output load was one capacitor, and its bottom plate gave outn 5.1 fF more to the substrate than outp. The OTA's side pins now go down on both sides, each bias link has an open copy in the other half, the input risers rise over XMB3 under a vdd plate, and the load is two capacitors in antiparallel, one a half. The references, which shared one edge of the bus, now sit either side of vcm between grounded guards. The coupling table went from 68 comparisons outside their limit to 9, the largest 20 aF, and the offset's mean is +0.003 mV, with mean +- 3 sigma within -0.217 to +0.223 mV (run: offset).

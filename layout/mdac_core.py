@@ -15,8 +15,12 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # Supplies, clocks, selects and references run in a bus under the core, one met2 track a net,
 # from the bottom up. Every block drops onto it from its own pins.
+# The references sit on either side of vcm between two grounded guards, so that each has the
+# same neighbours.
 BUS = ["vss", "vdd", "p1", "p1b", "p2", "p2b", "p2e", "p2eb", "selp", "selpb", "seln", "selnb",
-       "selz", "selzb", "vcm", "vrefp", "vrefn"]
+       "selz", "selzb", "guard_low", "vrefn", "vcm", "vrefp", "guard_high"]
+GUARDS = ("guard_low", "guard_high")
+REFERENCES = ("vrefp", "vrefn")
 SUPPLY_WIDTH = 1.2
 TRACK_WIDTH = 0.4
 TRACK_PITCH = 0.9
@@ -37,6 +41,8 @@ SM_TRACK = 7.5
 SM_DROP = 2.4
 # smp crosses the OTA on met4 between its side pins' clock tracks and its top vss line
 OTA_ENTRY = 45.5
+# the entry's shield over the band's outer switches, from clear of the cmo line to the vss strap
+ENTRY_SHIELD = (21.7, 28.0)
 # height of the csp plate under smp's stub, in um: about 0.3 fF an um
 COMPENSATION = 0.4
 # where the csp shield rises to the array's clock shield, clear of the array's plate pins
@@ -87,7 +93,10 @@ def bus_top():
 def drop(cell, metal, x, y_from, net, width=0.4):
     """A vertical wire on met3 or met4 from y_from down to the net's track, with its via stack."""
     centre, _ = bus_track(net)
-    kit.rect(cell, kit.METAL_LAYER[metal], x - width / 2, centre - 0.3, x + width / 2, y_from)
+    # The upper reference's drops and vcm's run on, open, past the lower reference's track, so
+    # that both references see the same drops beside them and the same crossings.
+    bottom = min(bus_track(ref)[0] for ref in REFERENCES) if net in REFERENCES + ("vcm",) else centre
+    kit.rect(cell, kit.METAL_LAYER[metal], x - width / 2, bottom - 0.3, x + width / 2, y_from)
     kit.via_stack(cell, "met2", metal, x - 0.3, centre - 0.3, x + 0.3, centre + 0.3)
 
 
@@ -122,7 +131,8 @@ def draw_mdac_core(workdir):
     for net in BUS:
         centre, width = bus_track(net)
         kit.rect(core, kit.MET2, left, centre - width / 2, right, centre + width / 2)
-        kit.label(core, "met2", net, left + 0.3, centre)
+        if net not in GUARDS:
+            kit.label(core, "met2", net, left + 0.3, centre)
 
     # switch halves: bottom pins onto the bus, plates up to the array, ports labelled in place
     for side in ("p", "n"):
@@ -145,6 +155,10 @@ def draw_mdac_core(workdir):
             x0, x1 = sorted((outer - sign * 0.2, gx))
             kit.rect(core, kit.MET3, x0, gy - 0.2, x1, gy + 0.2)
             drop(core, "met3", outer, gy + 0.2, pin)
+            if pin == "vss":
+                for guard in GUARDS:
+                    centre, _ = bus_track(guard)
+                    kit.via_stack(core, "met2", "met3", outer - 0.3, centre - 0.3, outer + 0.3, centre + 0.3)
 
     # array supplies, clock route and summing nodes
     array_pins = pins(array)
@@ -216,17 +230,25 @@ def draw_mdac_core(workdir):
         edge = place_half(side, half_w, 0)[0]
         kit.rect(core, kit.MET3, min(edge, drop_x) - 0.05, sm_pin_y - 0.2, max(edge, drop_x) + 0.05, sm_pin_y + 0.2)
         kit.label(core, "met4", names["sm"], sm_x, sm_y)
+        # Over the band's outer ends the halves differ (the reset inverter on the left, XMR5 on the
+        # right), so a met3 strip from the OTA's vss strap lies under each entry there.
+        x0, x1 = sorted((sign * ENTRY_SHIELD[0], sign * ENTRY_SHIELD[1]))
+        kit.rect(core, kit.MET3, x0, entry_y - 0.4, x1, entry_y + 0.4)
 
-    # OTA: side pins down to the bus in the gap beside it, the rest are ports in place
+    # OTA: side pins down to the bus in the gaps on both sides, the rest are ports in place.
+    # The right-hand risers carry no current of note; they are there so that smn's drop passes
+    # the same clock risers as smp's.
     side_nets = [net for net in ("vss", "vdd", "p1", "p1b", "p2", "p2b", "vcm") if net in ota_pins]
     for k, net in enumerate(side_nets):
         x, y, metal = ota_pins[net][0]
         gy = ota_bottom - ota_y0 + y
-        riser = ota_x0 - 0.9 * (k + 1)
         lower = "met1" if metal == "met1" else "met2"
-        kit.rect(core, kit.METAL_LAYER[lower], riser - 0.3, gy - 0.2, ota_x0 + 0.1, gy + 0.2)
-        kit.via_stack(core, lower, "met3", riser - 0.3, gy - 0.3, riser + 0.3, gy + 0.3)
-        drop(core, "met3", riser, gy, net)
+        for sign in (1, -1):
+            riser = sign * (ota_x0 - 0.9 * (k + 1))
+            x0, x1 = sorted((sign * (ota_x0 - 0.9 * (k + 1) - 0.3), sign * (ota_x0 + 0.1)))
+            kit.rect(core, kit.METAL_LAYER[lower], x0, gy - 0.2, x1, gy + 0.2)
+            kit.via_stack(core, lower, "met3", riser - 0.3, gy - 0.3, riser + 0.3, gy + 0.3)
+            drop(core, "met3", riser, gy, net)
     for net in ("outp", "outn", "cmo", "cmi", "ibias", "rst"):
         x, y, metal = ota_pins[net][0]
         kit.label(core, metal, net, x, ota_bottom - ota_y0 + y)
