@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The architecture was reviewed before design work, then twice more after it was amended. This table keeps each finding that held, its severity, the fix, and the test or run that covers it. Where the covering run does not exist yet, the finding says so and the item stands in signoff/pending.
+The architecture was reviewed before design work, then again after each amendment of the plan and after the drawn core landed. This table keeps each finding that held, its severity, the fix, and the test or run that covers it. Where the covering run does not exist yet, the finding says so and the item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -45,7 +45,7 @@ The architecture was reviewed before design work, then twice more after it was a
    * - R7
      - SC-CMFB start-up undefined
      - minor
-     - reset switches driven by RST_N on both OTAs' summing nodes, outputs and CMFB capacitors; first conversion not flagged
+     - reset switches driven by RST_N on both OTAs' summing nodes, outputs and CMFB capacitors; the first conversion was at first left unflagged, and is flagged since R49
      - power bench starts from a supply ramp with RST_N low and prints first_code
    * - R8
      - noise budget low
@@ -100,8 +100,8 @@ The architecture was reviewed before design work, then twice more after it was a
    * - R18
      - converter run ends before its first flagged code
      - serious
-     - conv runs 30 periods
-     - conv prints valid_us (25.5 us at tt)
+     - conv runs until its first flagged code (30 periods then, 18 since R49)
+     - conv prints valid_us at every corner
    * - R19
      - loop benches could not cut the MDAC or CMFB loops
      - serious
@@ -190,7 +190,7 @@ The architecture was reviewed before design work, then twice more after it was a
    * - R36
      - with the synchronizer the flagged code fell after the end of the converter run
      - serious
-     - conv runs 32 periods
+     - conv ran 32 periods, and since R49 ends 18 periods in, just after the first flagged code
      - conv prints valid_us at every corner
    * - R37
      - a fault that patches a layout script ran against the old layout
@@ -232,3 +232,68 @@ The architecture was reviewed before design work, then twice more after it was a
      - minor
      - a configuration of their own, crosscorners/badc_cyclic10_cross.toml, run by make crosscorners
      - doc/crosscorners.rst
+   * - R45
+     - CI would not land on a slower machine: eight parallel converter runs each ran 2.3 to 3.5 times slower, and the run times added up to about 23,000 s
+     - serious
+     - a budget of 10,000 s of summed run time without the model; conv ends 18 periods in with a 10 ns maximum step, the decision-window inputs run back to back in one transient a corner, over_range, power, mdac_settle, offset and mdac_coupling are cut to what their figures need
+     - the README's table of run times per bench and corner, with their sum, from the clean-clone run (tools/run_times.py)
+   * - R46
+     - the halves are not mirror images at the OTA and the summing nodes (inp 917 aF to cascode_n against 1.2 aF for inn, p2 296 aF to smp against 232 aF to smn), and the offset's mean moved by +0.17 mV
+     - serious
+     - the OTA's input risers, bias links, load capacitors and side pins and the summing nodes' entry are drawn as mirror images
+     - tools/coupling_table.py prints each mirror pair's couplings from the extraction (doc/datasheet.rst, Layout symmetry); offset bench for the mean
+   * - R47
+     - the drawn cells' configuration had three corners, without ss_hot (lowest OTA gain) or ff_cold (largest ratio error)
+     - minor
+     - all five corners
+     - signoff/badc_cyclic10_core.toml (rows ota_gain and core_ratio at five corners)
+   * - R48
+     - the converter's rows read as met on the schematic, because each bench also holds blocks that are not drawn
+     - minor
+     - none yet: drawing sha_sc, clkgen, refsel, bias_beta and the comparators comes after the specification stands
+     - the runs simulate the extracted core and OTA; signoff's status column says schematic
+   * - R49
+     - the first conversion after reset was not flagged, so a wake-up conversion cost two conversions (first VALID at 27.3 us)
+     - minor
+     - the first conversion is flagged
+     - conv prints the first code and valid_us at every corner; logic_tb checks conversion 0
+   * - R51
+     - once the first conversion is flagged, over_range would pair every code with the wrong input
+     - serious
+     - the sequence starts at +0.6 V from time 0, and each VALID is paired with its own conversion's time
+     - over_range at every corner; tests/test_over_range.py and tests/test_conv.py
+   * - R52
+     - logic_tb and three tests required the first conversion to be unflagged
+     - serious
+     - conversion 0 is checked like every other (its code, VALID 12 periods after its start, a 5-period pulse)
+     - logic_tb (row logic_bench); tests/test_logic_benches.py shows that a missing VALID on conversion 0 fails
+   * - R53
+     - the first budget (8,000 s) was out of reach with the listed cuts
+     - serious
+     - a budget of 10,000 s, cut from every bench's length
+     - the README's sums
+   * - R54
+     - a looser reltol could move a code unseen (a node near VCM within about 0.9 mV)
+     - serious
+     - every bench keeps reltol = 1e-4; the converter runs take only the longer maximum step
+     - conv's codes at tt and ss_cold on the ten inputs, unchanged against the 32-period run
+   * - R55
+     - the symmetry rule failed a true mirror image and passed a false one
+     - serious
+     - a net of one half is compared with its mirror net, and only shared nets are compared against both members of a pair
+     - tools/coupling_table.py and tests/test_coupling_table.py
+   * - R56
+     - a first code that cannot be made right needs a fallback
+     - minor
+     - not needed: the first code is right at every corner, so the first conversion is flagged and conv runs 18 periods
+     - conv at every corner
+   * - R57
+     - nothing judged the first code after a wake-up from a supply ramp
+     - minor
+     - a project row holds power's first code within 2 LSB of the ideal loop; the datasheet gives the RST_N low time after the supply reaches 1.7 V
+     - power (row first_code_after_ramp)
+   * - R58
+     - a looser tolerance in conv's deck builder would also reach conv_offset and over_range's droop
+     - minor
+     - no tolerance is loosened
+     - conv_offset (rows converter_offset and converter_offset_code) and over_range's held droop
