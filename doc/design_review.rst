@@ -241,7 +241,7 @@ The architecture was reviewed before design work, then again after each amendmen
      - the halves are not mirror images at the OTA and the summing nodes (inp 917 aF to cascode_n against 1.2 aF for inn, p2 296 aF to smp against 232 aF to smn), and the offset's mean moved by +0.17 mV
      - serious
      - the OTA's input risers, bias links, load capacitors and side pins and the summing nodes' entry are drawn as mirror images
-     - tools/coupling_table.py prints each mirror pair's couplings from the extraction (doc/datasheet.rst, Layout symmetry); offset bench for the mean
+     - tools/coupling_table.py prints each mirror pair's couplings from the extraction (doc/datasheet.rst, Symmetry of the core), with the comparisons still outside their limit on signoff/pending; offset bench for the mean (+0.003 mV at tt)
    * - R47
      - the drawn cells' configuration had three corners, without ss_hot (lowest OTA gain) or ff_cold (largest ratio error)
      - minor
