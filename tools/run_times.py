@@ -1,7 +1,7 @@
 """Run time of every simulation in a signoff run folder, per bench and corner, and their sum.
 
-A run's time is taken from its folder: the command file is written as the run starts and the
-log is last written as it ends.
+A run's time is taken from its folder: the command file (run.log.cmd for a deck, command.log.cmd
+for a command bench) is written as the run starts and its log is last written as it ends.
 """
 
 import sys
@@ -14,10 +14,16 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 def runs(folder):
     """(group, bench, case, seconds) for every run below a signoff run folder."""
     found = []
-    for command in sorted(Path(folder).rglob("run.log.cmd")):
-        log = command.with_name("run.log")
+    commands = [*Path(folder).rglob("run.log.cmd"), *Path(folder).rglob("command.log.cmd")]
+
+    # a fault's own log spans the runs below it, which are counted one by one
+    wrappers = {parent for command in commands for parent in command.parent.parents}
+    for command in sorted(commands):
+        if command.parent in wrappers:
+            continue
+        log = command.with_name(command.name.removesuffix(".cmd"))
         if not log.exists():
-            raise ValueError(f"{command.parent} has no run.log: the run did not end")
+            raise ValueError(f"{command.parent} has no {log.name}: the run did not end")
         seconds = log.stat().st_mtime - command.stat().st_mtime
         case = command.parent
         bench = case.parent
