@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all test pytest signoff pending demo crosscorners layout
+.PHONY: all test pytest signoff times pending demo crosscorners layout
 
 RTL := rtl/badc_seq.sv rtl/badc_correct.sv rtl/badc_logic.sv
 
@@ -20,7 +20,7 @@ layout:
 gmid/tables/nfet_01v8.csv: gmid/gmid.sp gmid/generate.py
 	$(PYTHON) gmid/generate.py
 
-test: all pytest signoff pending
+test: all pytest signoff times pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -28,6 +28,10 @@ pytest:
 # Each configuration runs whole. The last line of each run is its verdict.
 signoff:
 	@for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
+
+# each simulation's run time in the sign-off runs just made, and their sum
+times:
+	@for config in $(SIGNOFF_CONFIGS); do echo "Run times, $$config:"; $(PYTHON) tools/run_times.py build/signoff/$$(basename $$config .toml) || exit 1; done
 
 pending:
 	@echo "Open items (signoff/pending):"
