@@ -47,6 +47,7 @@ ENTRY_SHIELD = (21.7, 28.0)
 COMPENSATION = 0.4
 # where the csp shield rises to the array's clock shield, clear of the array's plate pins
 SHIELD_TIE = 10.0
+OUTER_SHIELD_TIE = 30.0
 
 # net names of a switch half's generic pins on each side
 HALF_NETS = {
@@ -207,9 +208,10 @@ def draw_mdac_core(workdir):
             kit.rect(core, kit.MET3, x0, cs_y - 0.7, x1, cs_y + 0.7)
         kit.rect(core, kit.MET3, plate_x0, cs_y - COMPENSATION / 2, plate_x1, cs_y + COMPENSATION / 2)
         kit.via_stack(core, "met2", "met3", sm_x - 0.3, cs_y - 0.2, sm_x + 0.3, cs_y + 0.2)
-        tie_x = sign * SHIELD_TIE
-        kit.rect(core, kit.MET3, tie_x - 0.3, cs_y, tie_x + 0.3, array_bottom + 1.2)
-        kit.via_stack(core, "met2", "met3", tie_x - 0.3, array_bottom + 0.6, tie_x + 0.3, array_bottom + 1.2)
+        # the plate cuts the strip in two, so each piece has its own riser
+        for tie_x in (sign * SHIELD_TIE, sign * OUTER_SHIELD_TIE):
+            kit.rect(core, kit.MET3, tie_x - 0.3, cs_y, tie_x + 0.3, array_bottom + 1.2)
+            kit.via_stack(core, "met2", "met3", tie_x - 0.3, array_bottom + 0.6, tie_x + 0.3, array_bottom + 1.2)
 
         # smp: met4 from the array down to its track, then down the side gap past the storage
         # pair and over the OTA above its side pins, to the input's met3 riser

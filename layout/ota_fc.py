@@ -773,16 +773,20 @@ def caps(paint, devs, plan, lines):
     paint.rect(kit.MET4, c1.contact[0], y0, cd_p.plate[0] + 0.5, y1)
     paint.rect(kit.MET4, cd_n.plate[2] - 0.5, y0, c2.contact[2], y1)
     x_in = snap(cd_n.plate[0] + 0.3)
-    over = snap(cd_p.met3[3] + 0.5)
+    # Both crossings are on met3. On met4 outp's faced smp's entry into the OTA below it and
+    # not smn's, which gave outp 20 aF more to smp than outn to smn.
+    over = snap(cd_p.met3[3] + 1.45)
+    under = snap(cd_p.met3[1] - 1.45)
     x_p = snap((cd_p.contact[0] + cd_p.contact[2]) / 2)
-    paint.vwire(kit.MET4, x_p, cd_p.contact[3] - 0.2, over + 0.2, 0.4)
-    paint.hwire(kit.MET4, x_p - 0.2, x_in + 0.2, over, 0.4)
-    paint.vwire(kit.MET4, x_in, cd_n.plate[3] - 0.2, over + 0.2, 0.4)
-    under = snap(cd_p.met3[1] - 0.5)
     x_n = -x_p
+    paint.vwire(kit.MET4, x_p, cd_p.contact[3] - 0.2, over + 0.2, 0.4)
+    paint.vwire(kit.MET4, x_in, cd_n.plate[3] - 0.2, over + 0.2, 0.4)
     paint.vwire(kit.MET4, x_n, under - 0.2, cd_n.contact[1] + 0.2, 0.4)
-    paint.hwire(kit.MET4, -x_in - 0.2, x_n + 0.2, under, 0.4)
     paint.vwire(kit.MET4, -x_in, under - 0.2, cd_p.plate[1] + 0.2, 0.4)
+    for x, y in ((x_p, over), (x_in, over), (x_n, under), (-x_in, under)):
+        paint.via3(x, y)
+    paint.hwire(kit.MET3, x_p - 0.2, x_in + 0.2, over, 0.4)
+    paint.hwire(kit.MET3, -x_in - 0.2, x_n + 0.2, under, 0.4)
 
 
 def top_plate(paint, x, y, cap, sign):
