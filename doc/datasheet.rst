@@ -65,7 +65,7 @@ Every switch that passes a mid-rail signal has its bodies on its signal terminal
 Symmetry of the core
 --------------------
 
-The two halves of the core are mirror images down to the OTA's pins, so that a parasitic reaches one summing node as it reaches the other and leaves no offset. tools/coupling_table.py reads the flat extractions of the OTA and the core and pairs every net of one half with its mirror. A net of one half must couple to a member of a differential pair as its mirror net couples to the other member, and a shared net (clocks, vcm, rails, bias, cmo and cmi) must couple to both members alike. The limit is 10 aF, or 5 aF for a clock. vrefp and vrefn count as mirror nets. Out of 337 comparisons, 9 are outside their limit, by 20 aF at most. The table gives the clocks' couplings to the summing nodes, the outputs' capacitance to vss and every comparison outside its limit (run: coupling_table on the core's extraction). clkc couples to neither summing node.
+The two halves of the core are mirror images down to the OTA's pins, so that a parasitic reaches one summing node as it reaches the other and leaves no offset. tools/coupling_table.py reads the flat extractions of the OTA and the core and pairs every net of one half with its mirror. A net of one half must couple to a member of a differential pair as its mirror net couples to the other member, and a shared net (clocks, vcm, rails, bias, cmo and cmi) must couple to both members alike. The limit is 10 aF, or 5 aF for a clock. vrefp and vrefn count as mirror nets. Out of 331 comparisons, 10 are outside their limit, by 35 aF at most. The table gives the clocks' couplings to the summing nodes, the outputs' capacitance to vss and every comparison outside its limit (run: coupling_table on the core's extraction). clkc couples to neither summing node.
 
 .. list-table::
    :header-rows: 1
@@ -97,8 +97,8 @@ The two halves of the core are mirror images down to the OTA's pins, so that a p
    * - mdac_core
      - p2b to smp
      - p2b to smn
-     - 109.0
-     - 109.0
+     - 109.1
+     - 109.1
      - 5
    * - mdac_core
      - p2e to smp
@@ -115,8 +115,8 @@ The two halves of the core are mirror images down to the OTA's pins, so that a p
    * - ota_fc
      - outp to vss
      - outn to vss
-     - 8896.0
-     - 8887.7
+     - 9006.0
+     - 8997.6
      - 10
    * - ota_fc
      - inp to vss
@@ -137,10 +137,16 @@ The two halves of the core are mirror images down to the OTA's pins, so that a p
      - 2153.4
      - 10
    * - mdac_core
-     - outp to smp
-     - outn to smn
-     - 280.5
-     - 260.2
+     - outp to vss
+     - outn to vss
+     - 8828.1
+     - 8793.6
+     - 10
+   * - mdac_core
+     - smp to vss
+     - smn to vss
+     - 46552.4
+     - 46533.7
      - 10
    * - mdac_core
      - cmo to smp
@@ -161,7 +167,7 @@ The two halves of the core are mirror images down to the OTA's pins, so that a p
      - 8713.9
      - 10
 
-The sink rows of ota_fc appear again in mdac_core, so they count twice among the 9. XMB0, the ibias diode, is the one bias device without a partner in the other half, and is the likely cause. The difference between outp to smp and outn to smn stayed at 20 aF when the load capacitors were moved 2 um further from the summing nodes' entries, and its cause is not traced yet. With the halves mirrored the offset's mean +- 3 sigma over the 30 seeds lies within -0.217 to +0.223 mV, a mean of +0.003 mV against +0.17 mV on the first drawn core (run: offset).
+The sink rows of ota_fc appear again in mdac_core, so they count twice among the 10. XMB0, the ibias diode, is the one bias device without a partner in the other half, and is the likely cause. The load capacitors' crossings run on met3, so outp couples 264.8 aF to smp and outn 260.2 aF to smn. With outp's crossing on met4 the two differed by 20 aF, because that crossing faced smp's entry into the OTA and nothing faced smn's. Since then smp has 19 aF more to vss than smn, and outp 35 aF more than outn, in the core only. Both are capacitance to ground, which the loop gain divides down, and their cause is not traced yet. With the halves mirrored the offset's mean +- 3 sigma over the 30 seeds lies within -0.217 to +0.223 mV, a mean of +0.003 mV against +0.17 mV on the first drawn core (run: offset).
 
 Power
 -----

@@ -116,3 +116,8 @@ mdac_core, ota_fc: the halves were not mirror images at the OTA
 ---------------------------------------------------------------
 
 On the first drawn core the offset's mean moved from near 0 to +0.17 mV, and the extraction showed p2 coupling 296 aF to smp against 232 aF to smn. The OTA took its supply and clock pins down to the bus on its left side only, beside smp's drop. Inside the OTA, inp coupled 917 aF to cascode_n against 1 aF for inn, because the bias links from XMB1, XMB2 and XMB4 and the R1 devices XMB4 and XMB6 differed between the two input risers. The 0.6 pF output load was one capacitor, and its bottom plate gave outn 5.1 fF more to the substrate than outp. The OTA's side pins now go down on both sides, each bias link has an open copy in the other half, the input risers rise over XMB3 under a vdd plate, and the load is two capacitors in antiparallel, one a half. The references, which shared one edge of the bus, now sit either side of vcm between grounded guards. The coupling table went from 68 comparisons outside their limit to 9, the largest 20 aF, and the offset's mean is +0.003 mV, with mean +- 3 sigma within -0.217 to +0.223 mV (run: offset).
+
+ota_fc, mdac_core: outp's capacitor crossing faced smp's entry
+--------------------------------------------------------------
+
+With the halves mirrored, outp still coupled 280.5 aF to smp against 260.2 aF from outn to smn, and moving the load capacitors 2 um did not change it. Drawing the crossings mirrored (outn under the bottom) turned the difference to +20.2 aF, so the cause was the met4 crossing under the capacitor row, which lies 5 um above smp's met4 entry into the OTA and ends before smn's. A grounded met4 bar between them balanced the two but gave smp 22 aF and outp 32 aF more to vss. Both crossings now run on met3, 1.45 um clear of the capacitors as the MIM spacing rules ask, and the difference is 4.6 aF. The two outer pieces of each csp shield strip, cut off from the tie riser by the compensation plate, floated with 2 fF to csp, and each now has its own riser to the array's shield.
