@@ -44,6 +44,7 @@ RING_STRAP = 0.335 # the pfet cascodes' vdd straps, in from the inner end of the
 EDGE = 28.6        # half width of the cell
 STRAP_X = 28.0     # vss straps from the bottom rail to the top vss line
 RISER_X = 1.2      # the input risers, over XMB3's gates
+CROSSING_CLEARANCE = 1.45  # the load capacitors' met3 crossings from the capacitors' met3
 TAB_INNER = 5.3    # XMB6's gate tab and its open copy on the left
 TAB_OUTER = 8.0    # XMB4's gate tab and its open copy on the right
 
@@ -321,7 +322,9 @@ def draw_ota_fc(workdir, stage="all"):
     x_c3 = -19.5
     place("XC3", "c60", x_c3, y_c3 - g60.met3[1])
     place("XC4", "c60", -x_c3, y_c3 - g60.met3[1], mirror=True)
+    # the top edge takes in outn's crossing over the load capacitors (met3, 1.45 um above them)
     y_top = snap(max(cd.met3[3] + 1.0, devs["XC3"].met3[3]) + 0.5)
+    y_top = max(y_top, snap(cd.met3[3] + CROSSING_CLEARANCE + 0.2))
 
     plan = dict(y_vss0=y_vss0, y_vss1=y_vss1, y_ibias=y_ibias, y_cascn=y_cascn, y_t1=y_t1, y_t2=y_t2, y_t3=y_t3,
                 y_t4=y_t4, y_vdd0=y_vdd0, y_vdd1=y_vdd1, tracks=tracks, y_vsst0=y_vsst0, y_vsst1=y_vsst1,
@@ -775,8 +778,8 @@ def caps(paint, devs, plan, lines):
     x_in = snap(cd_n.plate[0] + 0.3)
     # Both crossings are on met3. On met4 outp's faced smp's entry into the OTA below it and
     # not smn's, which gave outp 20 aF more to smp than outn to smn.
-    over = snap(cd_p.met3[3] + 1.45)
-    under = snap(cd_p.met3[1] - 1.45)
+    over = snap(cd_p.met3[3] + CROSSING_CLEARANCE)
+    under = snap(cd_p.met3[1] - CROSSING_CLEARANCE)
     x_p = snap((cd_p.contact[0] + cd_p.contact[2]) / 2)
     x_n = -x_p
     paint.vwire(kit.MET4, x_p, cd_p.contact[3] - 0.2, over + 0.2, 0.4)
