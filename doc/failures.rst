@@ -1,7 +1,6 @@
 Design failures
 ===============
 
-
 bias_beta: low-current state with a cascoded core
 -------------------------------------------------
 
@@ -121,3 +120,8 @@ CI run time: 12,600 s of simulation against a budget of 10,000 s
 -----------------------------------------------------------------
 
 The summed run time of `make test` was about 23,000 s, two thirds of it in the 58 converter runs of 32 periods. The first conversion after reset is now flagged, so conv ends 18 periods in, and it takes a 10 ns maximum step, which on a profile at tt and 0.15 V (`rusage all`) cut the accepted points from 35,611 to 14,190 and the run from 257 s to 117 s with the codes unchanged. The decision-window inputs run back to back, one transient a corner, and over_range, power, mdac_settle, offset and mdac_coupling end where their figures are read. That brought the sum to 12,600 s on a clean clone (tools/run_times.py). Two more attempts on the converter run at tt and 0.15 V, each against the same deck run beside it, did not help. Gear integration in place of the trapezoidal rule took 166 s against 137 s, with 19,281 accepted and 7,410 rejected points against 14,221 and 5,135. An iteration limit of 40 in place of 10 (itl4) changed nothing, because the rejected points are rejected on truncation error and not on convergence. What is left is set by the clock edges: about 700 of a period's points fall in the 50 ns after its two edges, where the comparators regenerate and the switches and amplifiers slew. conv (50 runs of 97 to 159 s) and over_range (five runs of 510 to 569 s) hold the sum, and it stays on signoff/pending.
+
+ota_fc, mdac_core: outp's capacitor crossing faced smp's entry
+--------------------------------------------------------------
+
+With the halves mirrored, outp still coupled 280.5 aF to smp against 260.2 aF from outn to smn, and moving the load capacitors 2 um did not change it. Drawing the crossings mirrored (outn under the bottom) turned the difference to +20.2 aF, so the cause was the met4 crossing under the capacitor row, which lies 5 um above smp's met4 entry into the OTA and ends before smn's. A grounded met4 bar between them balanced the two but gave smp 22 aF and outp 32 aF more to vss. Both crossings now run on met3, 1.45 um clear of the capacitors as the MIM spacing rules ask, and the difference is 4.6 aF. The two outer pieces of each csp shield strip, cut off from the tie riser by the compensation plate, floated with 2 fF to csp, and each now has its own riser to the array's shield.
