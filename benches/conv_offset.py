@@ -34,7 +34,7 @@ def offset_deck(header, netlist, root):
 
 def printed(text, name):
     """The number that a deck printed as 'name = number'; a missing or garbled line fails."""
-    found = re.findall(rf"^{re.escape(name)} = (\S+)$", text, flags=re.M)
+    found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, flags=re.M)
     if len(found) != 1:
         raise ValueError(f"expected one line '{name} = number', found {len(found)}")
     return float(found[0])

@@ -1,22 +1,14 @@
 """First code of the power run, after the supply ramp, against the ideal loop at the run's input."""
 
 import os
-import re
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches.conv_offset import printed  # noqa: E402
 from model.ideal import loop_code  # noqa: E402
-
-
-def printed(text, name):
-    """The number that the deck printed as 'name = number'; a missing or garbled line fails."""
-    found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, flags=re.M)
-    if len(found) != 1:
-        raise ValueError(f"expected one line '{name} = number', found {len(found)}")
-    return float(found[0])
 
 
 def code_error(text):
