@@ -42,7 +42,7 @@ Pins
 Operation
 ---------
 
-Each clock period has two phases. p1 follows CLK high and p2 follows CLK low, with a gap of 4.5 to 8.9 ns between them (run: clkgen at the five corners). In p1 the SHA's amplifier stores its offset while its capacitors sample the MDAC output (or VIN, once a conversion), and the MDAC amplifies. In p2 the SHA holds x, and the MDAC's amplifier stores its offset while its capacitors sample x. p2e ends the MDAC's offset storage first, and the comparators decide at pc rising, 0.31 to 0.57 ns after p2e falls and at least 6.0 ns before p2 ends (run: clkgen), so the MDAC has sampled and the SHA still holds. The whole converter shows the same order, pc 0.30 ns or more after p2e (run: conv). SR latches keep each decision for the next p1, where it selects VREFP, VREFN or VCM for the MDAC's sampling capacitors.
+Each clock period has two phases. p1 follows CLK high and p2 follows CLK low, with a gap of 4.5 to 8.9 ns between them (run: clkgen at the five corners). In p1 the SHA's amplifier stores its offset while its capacitors sample the MDAC output (or VIN, once a conversion), and the MDAC amplifies. In p2 the SHA holds x, and the MDAC's amplifier stores its offset while its capacitors sample x. p2e ends the MDAC's offset storage first, and the comparators decide at pc rising, 0.20 to 0.41 ns after p2e falls and at least 6.4 ns before p2 ends (run: clkgen), so the MDAC has sampled and the SHA still holds. The whole converter shows the same order, pc 0.18 ns or more after p2e (run: conv). SR latches keep each decision for the next p1, where it selects VREFP, VREFN or VCM for the MDAC's sampling capacitors.
 
 The logic is clocked by p2 rising. A conversion takes 11 periods, and conversions run back to back. DOUT changes once a conversion and holds for 11 periods, VALID rises one period later and falls 5 periods after that, so DOUT can be taken at VALID rising or anywhere while VALID is high. VALID rises 13 periods after the end of the sample. RST_N clears the logic at once, and its release passes two flip-flops clocked by p2, so a release close to a p2 edge cannot leave the sequencer and the correction a cycle apart. The first conversion after RST_N rises is flagged like every other, because both amplifiers store their offsets in their own phases between the release and the first sample, and the bias has settled long before. With RST_N held low for the first half period of the converter run, the first sample ends 4 periods in and its code is flagged at 15.47 us (run: conv). From a 1 us supply ramp with RST_N released one period after the ramp, the first code at 0.15 V comes at 17.28 us and equals the ideal loop's 665 (run: power). RST_N needs no low time after the supply reaches 1.7 V, since a release at that instant still gives 665 as the first code, both 0.944 us into the ramp at tt and at the end of the ramp at ss_cold, where the supply is 1.7 V (runs: power at tt and at ss_cold with its release parameter set to 0.944 and 1.0 us).
 
@@ -51,14 +51,14 @@ For an ideal stage the code is floor(Vin/LSB + 512) with LSB = 2 x VREF / 1024 =
 Offset
 ------
 
-Both amplifiers store their offsets, so what is left is charge injection and the mismatch of the switches and capacitors. The stage's one-pass residue at Vin = 0 with D = 0 is the converter's input-referred offset, because the loop adds the stage's offset with weights 1, 1/2, 1/4 and so on. Over 30 fixed seeds at typical its mean +- 3 sigma lies within +0.014 to +0.328 mV (run: offset), with a mean of +0.17 mV that the drawn core adds. The whole converter at Vin = 0 on the first three of those seeds reads the same first residue to within 0.018 mV (run: conv_offset), so the stage bench stands for the converter, and its code equals the ideal loop's for an input of that offset on all three seeds.
+Both amplifiers store their offsets, so what is left is charge injection and the mismatch of the switches and capacitors. The stage's one-pass residue at Vin = 0 with D = 0 is the converter's input-referred offset, because the loop adds the stage's offset with weights 1, 1/2, 1/4 and so on. Over 30 fixed seeds at typical its mean +- 3 sigma lies within -0.237 to +0.249 mV, a mean of +0.006 mV (run: offset). The first drawn core added +0.17 mV to the mean, through clocks that reached one summing node more than the other, which mirroring its halves removed. The whole converter at Vin = 0 on the first three of those seeds reads the same first residue to within 0.011 mV (run: conv_offset), so the stage bench stands for the converter, and its code equals the ideal loop's for an input of that offset on all three seeds.
 
 Design notes
 ------------
 
 Both amplifiers are folded cascodes with switched-capacitor common-mode feedback, 12 uA a side in the input pair for a gm of 167 to 223 uS over the corners on the drawn OTA (run: mdac_ota), with 0.6 pF across the outputs to set the crossover in the unity-gain phases. Their gain is 73.4 dB at worst (ss_hot) and 78.7 dB at typical (runs: sha_ota, mdac_ota).
 
-The MDAC's capacitors are 2 + 2 units of 250 fF cap_mim_m3_1 a side, common-centroid in a 6 x 4 array whose ring of dummies and grounded fences on every metal give each unit the same surroundings. The comparator clock runs along the array's bottom edge under a met2 shield, and the summing-node routes cross it there, mirrored, so that the extraction finds no capacitance from the route to either summing node and the clock moves no residue (run: mdac_coupling). The wiring between each output and its summing node, 0.25 fF in all, would make the gain of two 0.045% low, and a small csp plate under each summing-node route restores it, so the ratio error is 0.006 to 0.009% over the corners (run: mdac_ratio). The reference gain C_dac / C_fb is then 1.0004 to 1.0007, a full-scale error that costs no linearity. The MDAC settles to 0.203 mV in 350 ns at ss_cold, with tau 45.9 ns (run: mdac_settle). doc/layout.png shows the core: the array on top, the two mirrored switch halves with their deep n-well pockets either side of the OTA, and the supply, clock and reference bus below.
+The MDAC's capacitors are 2 + 2 units of 250 fF cap_mim_m3_1 a side, common-centroid in a 6 x 4 array whose ring of dummies and grounded fences on every metal give each unit the same surroundings. The comparator clock runs along the array's bottom edge under a met2 shield, and the summing-node routes cross it there, mirrored, so that the extraction finds no capacitance from the route to either summing node and the clock moves no residue (run: mdac_coupling). The wiring between each output and its summing node, 0.25 fF in all, would make the gain of two 0.045% low, and a small csp plate under each summing-node route restores it, so the ratio error was 0.006 to 0.009% over the corners on the first drawn core. The mirrored OTA entry adds wiring between each output and its summing node, so the gain of two is now 0.017 to 0.023% low (run: mdac_ratio), well inside the 0.05% limit, and the compensation plate has not been resized for it. The reference gain C_dac / C_fb is 1.0002 to 1.0003, a full-scale error that costs no linearity. The MDAC settles to 0.208 mV in 350 ns at ss_cold, with tau 46.1 ns (run: mdac_settle). doc/layout.png shows the core: the array on top, the two mirrored switch halves with their deep n-well pockets either side of the OTA, and the supply, clock and reference bus below.
 
 Every switch that passes a mid-rail signal has its bodies on its signal terminal while it conducts (the nfets in deep n-well) and on its rails while it is open. With the bodies on the rails such a switch passes about 450 kohm per um of gate at 0.9 V at the slow corner, cold, at 1.7 V (a hand run of one transmission gate, not a committed bench), which stalled settling and cost the loops their phase margin. A body left on its signal while open puts a junction between two nodes that can be far apart: on the offset-storage switches it cost 0.6% of gain a pass (run: conv at 0.45 V, which read 969 against 972 before they were switched), and on the residue switches an over-range residue forward-biased them against the bottom plates that follow VIN, so that -0.45 V after +0.8 V coded 89 against 51 (design review, R28). The over-range run now codes that pair right at every corner (run: over_range). Each body now follows its signal through a small switch of its own and goes to its rail through another.
 
@@ -167,9 +167,9 @@ The two halves of the core are mirror images down to the OTA's pins, so that a p
      - 8713.9
      - 10
 
-The sink rows of ota_fc appear again in mdac_core, so they count twice among the 10. XMB0, the ibias diode, is the one bias device without a partner in the other half, and is the likely cause. The load capacitors' crossings run on met3, so outp couples 264.8 aF to smp and outn 260.2 aF to smn. With outp's crossing on met4 the two differed by 20 aF, because that crossing faced smp's entry into the OTA and nothing faced smn's. Since then smp has 19 aF more to vss than smn, and outp 35 aF more than outn, in the core only. Both are capacitance to ground, which the loop gain divides down, and their cause is not traced yet. With the halves mirrored the offset's mean +- 3 sigma over the 30 seeds lies within -0.217 to +0.223 mV, a mean of +0.003 mV against +0.17 mV on the first drawn core (run: offset).
+The sink rows of ota_fc appear again in mdac_core, so they count twice among the 10. XMB0, the ibias diode, is the one bias device without a partner in the other half, and is the likely cause. The load capacitors' crossings run on met3, so outp couples 264.8 aF to smp and outn 260.2 aF to smn. With outp's crossing on met4 the two differed by 20 aF, because that crossing faced smp's entry into the OTA and nothing faced smn's. Since then smp has 19 aF more to vss than smn, and outp 35 aF more than outn, in the core only. Both are capacitance to ground, which the loop gain divides down, and their cause is not traced yet. With the halves mirrored the offset's mean +- 3 sigma over the 30 seeds lies within -0.237 to +0.249 mV, a mean of +0.006 mV against +0.17 mV on the first drawn core (run: offset, in the clean-clone CI run of this layout).
 
 Power
 -----
 
-The converter draws 0.255 mW at typical (run: power at tt), most of it in the two amplifiers. The reference and common-mode inputs deliver well under 1 uW (run: power), and the threshold ladder draws 0.52 to 0.69 uA (run: comparator). The logic draws no supply in the d_cosim run, and its power in the routed flow is not measured yet, so it is not included.
+The converter draws 0.256 mW at typical (run: power at tt), most of it in the two amplifiers. The reference and common-mode inputs deliver well under 1 uW (run: power), and the threshold ladder draws 0.52 to 0.69 uA (run: comparator). The logic draws no supply in the d_cosim run, and its power in the routed flow is not measured yet, so it is not included.

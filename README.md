@@ -15,6 +15,8 @@ comparator latches --> [refsel]  --> d_cosim [badc_logic.sv] --> DOUT[9:0], VALI
 
 Every analog block is a transistor circuit on nfet_01v8 and pfet_01v8 with kit MIM capacitors and kit poly resistors, one subcircuit a file in cells/. The MDAC core and its OTA are drawn (layout/, below), pass DRC and LVS, and every bench simulates their extraction. The other blocks are schematics with junction areas and estimated wire loads. The logic in rtl/ runs inside the transistor converter through d_cosim with Icarus. The behavioural model is not built yet, so the model's rows (sndr, model_agreement and the stretch inl) are open.
 
+The first conversion after RST_N rises is flagged VALID, and the two halves of the drawn core are mirror images down to the OTA's pins.
+
 | Cell | Function |
 |---|---|
 | ota_fc | folded-cascode OTA with switched-capacitor common-mode feedback, reset switches and cut ports for its common-mode loop |
@@ -46,27 +48,27 @@ signoff/badc_cyclic10_core.toml checks both drawn cells (DRC, LVS, extraction) w
 
 ## Results
 
-All figures are from one `signoff run signoff/badc_cyclic10.toml` in a clean clone (the CI run of the commit that drew the core), at the five corners of the specification (tt at 1.8 V and 27 C, ss at 1.7 V and -40 and 85 C, ff at 1.9 V and -40 and 85 C). "Extracted" means that the run simulated the extraction of the drawn MDAC core and OTA (capacitance only), with every other block from its schematic.
+All figures are from one `signoff run signoff/badc_cyclic10.toml` in a clean clone (the CI run of the commit that mirrored the core's halves and flagged the first conversion), at the five corners of the specification (tt at 1.8 V and 27 C, ss at 1.7 V and -40 and 85 C, ff at 1.9 V and -40 and 85 C). "Extracted" means that the run simulated the extraction of the drawn MDAC core and OTA (capacitance only), with every other block from its schematic.
 
 | Figure | Limit | Typical | Worst corner | Source | Run |
 |---|---|---|---|---|---|
 | SHA OTA DC gain | >= 72 dB | 78.7 dB | 73.4 dB (ss_hot) | extracted OTA | sha_ota |
 | MDAC OTA DC gain | >= 72 dB | 78.7 dB | 73.4 dB (ss_hot) | extracted OTA | mdac_ota |
-| MDAC settling error at 350 ns | <= 0.49 mV | 0.019 mV | 0.203 mV (ss_cold, tau 45.9 ns) | extracted core | mdac_settle |
-| Gain-of-two ratio error | <= 0.05% | 0.0078% | 0.0094% (ff_cold) | extracted core | mdac_ratio |
+| MDAC settling error at 350 ns | <= 0.49 mV | 0.020 mV | 0.208 mV (ss_cold, tau 46.1 ns) | extracted core | mdac_settle |
+| Gain-of-two ratio error | <= 0.05% | 0.0193% | 0.0227% (ff_hot) | extracted core | mdac_ratio |
 | Residue error from the clock route | <= 0.12 mV | 0 mV | 0 mV | extracted core | mdac_coupling |
-| Offset, mean +- 3 sigma, 30 seeds | within +-3 mV | +0.014 to +0.328 mV | (tt only) | extracted core, schematic SHA | offset |
-| Supply power at 100 kS/s | <= 0.6 mW | 0.255 mW | (tt only) | extracted core | power |
-| Code error, ten inputs, typical | <= 2 LSB | 1 LSB (-0.35 and -0.05 V) | | extracted core | conv |
-| Code error, ten inputs | <= 2 LSB | 1 LSB | 1 LSB | extracted core | conv |
+| Offset, mean +- 3 sigma, 30 seeds | within +-3 mV | -0.237 to +0.249 mV | (tt only) | extracted core, schematic SHA | offset |
+| Supply power at 100 kS/s | <= 0.6 mW | 0.256 mW | (tt only) | extracted core | power |
+| Code error, ten inputs, typical | <= 2 LSB | 0 LSB | | extracted core | conv |
+| Code error, ten inputs | <= 2 LSB | 0 LSB | 1 LSB (-0.05 V at ss_cold and ff_hot, 0.25 V at ff_hot) | extracted core | conv |
 | SHA phase margin, differential | >= 60 deg | 85.7 deg | 76.1 deg (ss_cold) | extracted core | sha_loop |
 | SHA phase margin, common mode | >= 45 deg | 96.5 deg | 95.1 deg (ff_cold) | extracted core | sha_loop |
-| MDAC phase margin, differential | >= 60 deg | 84.5 deg | 65.5 deg (ss_cold) | extracted core | mdac_loop |
+| MDAC phase margin, differential | >= 60 deg | 84.4 deg | 65.4 deg (ss_cold) | extracted core | mdac_loop |
 | MDAC phase margin, common mode | >= 45 deg | 108.5 deg | 106.7 deg (ff_cold) | extracted core | mdac_loop |
 | Bias start-up | <= 10 us | 0.24 us | 0.33 us (ss_cold) | schematic | bias_start |
 | Logic bench failures | 0 | 0 | | RTL | logic_tb |
 | Unknown outputs after reset | 0 | 0 | | RTL | logic_reset |
-| Setup and hold slack, slow and fast, 5% derate | >= 0 ns | 400.5 ns and 0.17 ns | | routed sky130hd | logic_flow |
+| Setup and hold slack, slow and fast, 5% derate | >= 0 ns | 399.9 ns and 0.17 ns | | routed sky130hd | logic_flow |
 | Routing violations | 0 | 0 | | routed sky130hd | logic_flow |
 | Model SNDR near Nyquist | >= 56 dB | not built | not built | model | none |
 | Model against transistor codes | <= 1 LSB | not built | not built | model | none |
@@ -78,46 +80,62 @@ The project adds rows of its own for the parts that the specification's rows res
 |---|---|---|---|---|---|
 | Non-overlap gap | 4 to 10 ns | 6.37 ns | 4.51 ns (ff_cold), 8.94 ns (ss_hot) | schematic | clkgen |
 | p1e ahead of p1 | 1 to 2 ns | 1.42 ns | 1.15 ns (ff_cold) | schematic | clkgen |
-| p2e ahead of p2 | 6 to 10 ns | 7.80 ns | 6.38 ns (ff_cold) | schematic | clkgen |
-| pc rising ahead of p2 falling | >= 6 ns | 7.40 ns | 6.05 ns (ff_cold) | schematic | clkgen |
-| pc rising after p2e falling | >= 0 ns | 0.40 ns | 0.31 ns (ff_hot) | schematic | clkgen |
+| p2e ahead of p2 | 6 to 10 ns | 8.06 ns | 6.59 ns (ff_cold), 9.69 ns (ss_hot) | schematic | clkgen |
+| pc rising ahead of p2 falling | >= 6 ns | 7.78 ns | 6.37 ns (ff_cold) | schematic | clkgen |
+| pc rising after p2e falling | >= 0 ns | 0.28 ns | 0.20 ns (ff_hot) | schematic | clkgen |
 | MDAC amplifier input-pair gm | >= 150 uS | 192 uS | 167 uS (ss_cold) | extracted OTA | mdac_ota |
-| Comparator decision at 1 mV | <= 5 ns | 0.89 ns | 1.31 ns (ss_cold) | schematic | comparator |
+| Comparator decision at 1 mV | <= 5 ns | 0.85 ns | 1.27 ns (ss_cold) | schematic | comparator |
 | Ladder current | <= 1 uA | 0.59 uA | 0.69 uA (ff_cold) | schematic | comparator |
 | Reference decode errors | 0 | 0 | 0 | schematic | refsel |
-| Code error with x within 3 mV of a threshold | <= 2 LSB | | 0 LSB | extracted core | conv at ss_cold and ff_hot |
-| Code after a conversion at +-0.8 V, at the other end of the range | <= 2 LSB | 0 LSB | 1 LSB (ff_hot) | extracted core | over_range |
+| Code error with x within 3 mV of a threshold, four inputs back to back | <= 2 LSB | | 1 LSB (0.122 V at ss_cold, -0.128 V at ff_hot) | extracted core | decision_window at ss_cold and ff_hot |
+| Code after a conversion at +-0.8 V, at the other end of the range | <= 2 LSB | 0 LSB | 0 LSB | extracted core | over_range |
 | Codes at +-0.6 and +-0.8 V against 1023 and 0 | <= 2 LSB | 0 LSB | 0 LSB | extracted core | over_range |
 | Over-range codes on the wrong half of the range | 0 | 0 | 0 | extracted core | over_range |
-| Converter's first residue at Vin = 0 against the offset bench's vos_mv, same seed, 3 seeds | <= 0.1 mV | 0.018 mV, worst of 3 | (tt only) | extracted core | conv_offset |
+| Converter's first residue at Vin = 0 against the offset bench's vos_mv, same seed, 3 seeds | <= 0.1 mV | 0.011 mV, worst of 3 | (tt only) | extracted core | conv_offset |
 | Converter's code at Vin = 0 against the ideal loop fed vos_mv, 3 seeds | <= 1 LSB | 0 LSB | (tt only) | extracted core | conv_offset |
+| First code after the supply ramp and reset, 0.15 V, against the ideal loop | <= 2 LSB | 0 LSB (665, VALID at 17.28 us) | (tt only) | extracted core | power |
 
-The drawn blocks alone, in signoff/badc_cyclic10_core.toml (tt, ss_cold and ff_hot, biased by the bench at 5 uA): DRC clean, LVS matched (137 devices and 28 ports in mdac_core), OTA gain 78.3 dB at worst (ss_cold), ratio error 0.0086% at worst (ff_hot), 25,486 um2 for the core with 3,982 um2 of it in the OTA.
+The drawn blocks alone, in signoff/badc_cyclic10_core.toml (the five corners, biased by the bench at 5 uA): DRC clean, LVS matched, OTA gain 73.1 dB at worst (ss_hot), ratio error 0.0222% at worst (ff_hot), about 26,000 um2 for the core with about 4,100 um2 of it in the OTA.
 
 conv_offset runs benches/offset.sp and the whole converter at Vin = 0 on one seed. Both instantiate the reset inverter, clock generator, bias, SHA and MDAC first and in the same order, and the kit's mismatch draws follow the order of instances, so those blocks get the same draws in both runs.
 
-The extraction finds no capacitance between the clock route and either summing node, so the clock-coupling error is 0 at every corner (mdac_coupling prints route_smp_af and route_smn_af). Opening the shield over one crossing by 3 um gives 99.5 aF and 0.41 mV at ff_hot (the shield_gap fault). The offset's mean moved from near 0 on the schematic to +0.17 mV on the drawn core. The likeliest cause is the clock coupling that the extraction shows, 0.30 fF from p2 to smp against 0.23 fF to smn, where smp's route passes the OTA's side pins, but no run has traced it. The converter codes -0.35 and -0.05 V one LSB high at tt, which fits that offset. The over-range run converts +0.6, +0.8, -0.45, -0.6, -0.8 and +0.45 V back to back and then holds the last residue for one conversion. The held residue moves by 0.053 LSB at most (ss_cold), which bounds the leakage of the open switches. The first VALID after the supply ramp comes at 27.3 us with code 665 at 0.15 V (run: power), and the reference seen at the MDAC is 499.87 mV (run: conv at 0.15 V, tt).
+The extraction finds no capacitance between the clock route and either summing node, so the clock-coupling error is 0 at every corner (mdac_coupling prints route_smp_af and route_smn_af). Opening the shield over one crossing by 3 um gives 99.5 aF (the shield_gap fault). The two halves of the core are mirror images down to the OTA's pins, and tools/coupling_table.py prints each net's coupling to a pair member beside its mirror net's from `signoff extract`. Every clock reaches smp and smn alike, and outp couples to smp within 4.6 aF of outn to smn, but 10 of 331 comparisons are still over their 10 aF limit, the largest 34.5 aF (vss to outp against outn), and stand on signoff/pending (doc/datasheet.rst, Symmetry of the core). Mirroring moved the offset's mean from +0.17 mV on the first drawn core to +0.006 mV (run: offset), and the converter now codes all ten inputs exactly at tt. The extra wiring between each output and its summing node made the ratio error negative, -0.019% at tt.
+
+The first conversion after RST_N rises is flagged, so a conversion after wake-up costs one conversion: the first VALID comes at 15.47 us in the converter run and at 17.28 us after the supply ramp (runs: conv, power). The over-range run converts +0.6, +0.8, -0.45, -0.6, -0.8 and +0.45 V back to back from time 0 and then holds the last residue for one conversion. The held residue moves by 0.054 LSB at most (ss_cold), which bounds the leakage of the open switches. The reference seen at the MDAC is 499.87 mV (run: conv at 0.15 V, tt).
 
 ## CI time
 
-signoff runs the benches in parallel. On a clean clone with 8 cores and an empty HOME, .ci/run took 56.9 minutes (the clone of the commit that drew the core), almost all of it `signoff run` of signoff/badc_cyclic10.toml. That is past the specification's aim of 30 minutes. The runs that hold it are conv, whose 58 runs on the extracted core take 209 to 310 s each, and over_range, 630 to 793 s per corner. The drawn core roughly doubled each converter run against the schematic's 143 to 164 s. Each bench's time for one run, with the machine loaded by the others:
+CI's budget is its run time, the sum of every simulation's own time, because machines differ in how well parallel ngspice runs share the cores: on one 8-core machine eight converter runs side by side each ran 2.3 to 3.5 times slower than one alone. The budget is 10,000 s without the behavioural model. `make test` prints each run's time and their sum (tools/run_times.py, from the run folders signoff leaves).
+
+On a clean clone with 8 cores and an empty HOME, .ci/run took 36.5 minutes (2,192 s) and the runs added up to 15,117 s (15,104 s in signoff/badc_cyclic10.toml and 13 s in signoff/badc_cyclic10_core.toml), against about 23,000 s before the cuts below. The budget is missed, and the miss is on signoff/pending. An earlier clean clone of the same benches on the same machine, one commit before the output crossings moved, added up to 12,600 s. The converter run at tt and 0.15 V took 104 s there and 189 s here, with the same 14,214 accepted points, so about a fifth of the sum depends on how the machine shares its cores during the run. Each bench's time for one run, from the final clean-clone run:
 
 | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| conv, each of 10 inputs (14 at ss_cold and ff_hot) | 209 to 267 s | 229 to 294 s | 232 to 288 s | 242 to 310 s | 223 to 283 s |
-| over_range (six conversions and a held residue) | 743 s | 709 s | 630 s | 793 s | 635 s |
-| mdac_settle (eight cases) | 205 s | 191 s | 205 s | 227 s | 204 s |
-| mdac_coupling | 153 s | 128 s | 153 s | 157 s | 143 s |
-| comparator | 41 s | 43 s | 39 s | 39 s | 38 s |
-| sha_loop, mdac_loop | 30 s, 20 s | 31 s, 22 s | 29 s, 22 s | 34 s, 25 s | 10 s, 7 s |
-| clkgen | 12 s | 12 s | 12 s | 14 s | 13 s |
-| offset, each of 30 seeds | 21 to 27 s | | | | |
-| conv_offset, each of 3 seeds (offset deck, then converter) | 279 to 291 s | | | | |
-| power | 369 s | | | | |
-| sha_ota, mdac_ota, mdac_ratio, bias_start, refsel | 1 to 3 s each | | | | |
-| logic_tb, logic_reset, logic_flow (no corners) | 6 s, under 1 s, 217 s | | | | |
+| conv, each of 10 inputs | 111 to 191 s | 115 to 155 s | 133 to 194 s | 115 to 164 s | 105 to 131 s |
+| decision_window (four inputs back to back) | | 427 s | | | 351 s |
+| over_range (six conversions and a held residue) | 648 s | 706 s | 622 s | 703 s | 647 s |
+| mdac_settle (eight cases) | 92 s | 81 s | 77 s | 102 s | 94 s |
+| mdac_coupling | 114 s | 91 s | 121 s | 146 s | 111 s |
+| comparator | 36 s | 38 s | 37 s | 39 s | 39 s |
+| sha_loop, mdac_loop | 23 s, 18 s | 24 s, 20 s | 23 s, 22 s | 25 s, 24 s | 6 s, 5 s |
+| clkgen | 13 s | 13 s | 12 s | 19 s | 13 s |
+| offset, each of 30 seeds | 18 to 37 s | | | | |
+| conv_offset, each of 3 seeds (offset deck, then converter) | 169 to 208 s | | | | |
+| power | 375 s | | | | |
+| sha_ota, mdac_ota, mdac_ratio, bias_start, refsel | 1 to 4 s each | | | | |
+| logic_tb, logic_reset, logic_flow (no corners) | 7 s, under 1 s, 171 s | | | | |
 
-The faults took 414 s together (the shield gap reruns mdac_coupling at five corners), and signoff/badc_cyclic10_core.toml about 20 s. signoff/pending names every row, cell, bench and fault still open, with its reason. CI prints it.
+The faults took 507 s of run time (the shield gap reruns mdac_coupling at five corners, 81 to 117 s each), and signoff/badc_cyclic10_core.toml 13 s. conv (50 runs, 7,103 s) and over_range (3,326 s) hold the sum.
+
+What was cut, with nothing dropped and every bench at reltol = 1e-4:
+- The first conversion after reset is flagged, so conv holds RST_N low for half a period and ends 18 periods in, just after it reads the first code, in place of 32 periods.
+- The converter runs take a 10 ns maximum step in place of the 2 ns print step. On a profile of conv at tt and 0.15 V (`rusage all`) this and the shorter run cut the accepted points from 35,611 to 14,190 and the run from 257 s to 117 s, with the same codes on the ten inputs at tt and ss_cold.
+- The four decision-window inputs run back to back in one transient a corner, in place of eight converter runs.
+- over_range starts its sequence at time 0, power ends two conversions after the first VALID, mdac_settle holds its last p1 for 1 us (20 time constants at ss_cold) with a 5 ns maximum step, and offset and mdac_coupling end where their figures are read.
+
+Two further attempts on the converter run did not help (doc/failures.rst): Gear integration took longer, and a higher iteration limit changed nothing, because the rejected points fail on truncation error. About 700 of each period's 790 points fall in the 50 ns after its two clock edges, where the comparators regenerate and the switches and amplifiers slew.
+
+signoff/pending names every row, cell, bench and fault still open, with its reason. CI prints it.
 
 ## Sign-off
 
