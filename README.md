@@ -107,7 +107,7 @@ The first conversion after RST_N rises is flagged, so a conversion after wake-up
 
 CI's budget is its run time, the sum of every simulation's own time, because machines differ in how well parallel ngspice runs share the cores: on one 8-core machine eight converter runs side by side each ran 2.3 to 3.5 times slower than one alone. The budget is 10,000 s without the behavioural model. `make test` prints each run's time and their sum (tools/run_times.py, from the run folders signoff leaves).
 
-On a clean clone with 8 cores and an empty HOME, .ci/run took 36.5 minutes (2,192 s) and the runs added up to 15,117 s (15,104 s in signoff/badc_cyclic10.toml and 13 s in signoff/badc_cyclic10_core.toml), against about 23,000 s before the cuts below. The budget is missed, and the miss is on signoff/pending. An earlier clean clone of the same benches on the same machine, one commit before the output crossings moved, added up to 12,600 s. The converter run at tt and 0.15 V took 104 s there and 189 s here, with the same 14,214 accepted points, so about a fifth of the sum depends on how the machine shares its cores during the run. Each bench's time for one run, from the final clean-clone run:
+On a clean clone of the final commit with 8 cores and an empty HOME, .ci/run took 31.6 minutes (1,897 s) and the runs added up to 12,133 s (12,118 s in signoff/badc_cyclic10.toml and 15 s in signoff/badc_cyclic10_core.toml), against about 23,000 s before the cuts below. The budget is missed, and the miss is on signoff/pending. The sum moves with how the machine shares its cores: a clean clone of the same benches and layout one commit earlier, on the same machine, gave every figure the same and added up to 15,117 s, and before the output crossings moved a third gave 12,600 s. The converter run at tt and 0.15 V took 104 s in one and 189 s in another, with the same 14,214 accepted points. Each bench's time for one run, from the 15,117 s run (the final run's conv took 91 to 146 s a run, over_range 490 to 528 s and power 275 s):
 
 | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
