@@ -180,11 +180,6 @@ def sequence_codes(rows, vdd, period, count):
     return found[:count]
 
 
-def first_code(rows, vdd, period):
-    """Time of the first VALID rising edge and DOUT read half a period after it."""
-    return valid_codes(rows, vdd, period)[0]
-
-
 def crossings(rows, column, level, rising):
     """Times at which a column of rows crosses level, interpolated between samples."""
     found = []

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from benches.conv import code_error, deck, first_code, read_outputs
+from benches.conv import code_error, deck, read_outputs, valid_codes
 from model.ideal import loop_code
 
 PERIOD = 909e-9
@@ -29,7 +29,7 @@ def write_table(path, rows):
 
 def test_code_read_after_valid_rising():
     rows = rows_with(3, 600, [(6e-6, 1.8), (10e-6, 0.0)])
-    rise, code = first_code(rows, 1.8, PERIOD)
+    rise, code = valid_codes(rows, 1.8, PERIOD)[0]
     assert rise == pytest.approx(6e-6, abs=20e-9)
     assert code == 600
 
@@ -37,20 +37,20 @@ def test_code_read_after_valid_rising():
 def test_falling_edge_alone_is_no_valid():
     rows = rows_with(3, 600, [(0.0, 1.8), (6e-6, 0.0)])
     with pytest.raises(ValueError):
-        first_code(rows, 1.8, PERIOD)
+        valid_codes(rows, 1.8, PERIOD)[0]
 
 
 def test_bit_order():
     rows = rows_with(0, 1, [(6e-6, 1.8)])
-    assert first_code(rows, 1.8, PERIOD)[1] == 1
+    assert valid_codes(rows, 1.8, PERIOD)[0][1] == 1
     rows = rows_with(0, 512, [(6e-6, 1.8)])
-    assert first_code(rows, 1.8, PERIOD)[1] == 512
+    assert valid_codes(rows, 1.8, PERIOD)[0][1] == 512
 
 
 def test_run_ending_at_valid_fails():
     rows = rows_with(3, 600, [(19.9e-6, 1.8)])
     with pytest.raises(ValueError):
-        first_code(rows, 1.8, PERIOD)
+        valid_codes(rows, 1.8, PERIOD)[0]
 
 
 def test_error_is_a_magnitude_in_both_orders():
@@ -64,7 +64,7 @@ def test_error_is_a_magnitude_in_both_orders():
 def test_table_round_trip(tmp_path):
     rows = rows_with(3, 777, [(6e-6, 1.8)])
     write_table(tmp_path / "outputs.txt", rows)
-    assert first_code(read_outputs(tmp_path / "outputs.txt"), 1.8, PERIOD)[1] == 777
+    assert valid_codes(read_outputs(tmp_path / "outputs.txt"), 1.8, PERIOD)[0][1] == 777
 
 
 def test_garbled_and_empty_tables_fail(tmp_path):
