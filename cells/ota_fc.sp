@@ -4,6 +4,9 @@
 * Bias
 * 5 uA reference, gm/ID 17 at 1 uA/um, the density of the tail and sinks
 XMB0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* XMB0's mirror image in the drawing, drain and source on vss, so that sink_p and sink_n
+* have the same neighbours; it only adds gate capacitance to ibias
+XMB7 vss ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * 5 uA copies for the pfet bias branches
 XMB1 bias_p ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMB2 cascode_p ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58

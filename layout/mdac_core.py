@@ -41,13 +41,20 @@ SM_TRACK = 7.5
 SM_DROP = 2.4
 # smp crosses the OTA on met4 between its side pins' clock tracks and its top vss line
 OTA_ENTRY = 45.5
-# the entry's shield over the band's outer switches, from clear of the cmo line to the vss strap
+# the entry's shield over the band's outer switches, from clear of the cmo line to the vss strap,
+# and from 0.4 um below the entry to 1.2 um above it, over the nfets' inner strips (reset_b on
+# the left, cmo on the right), which a shield of the entry's own height left 10 and 12 aF apart
 ENTRY_SHIELD = (21.7, 28.0)
+ENTRY_SHIELD_BELOW = 0.4
+ENTRY_SHIELD_ABOVE = 1.2
 # height of the csp plate under smp's stub, in um: about 0.3 fF an um
 COMPENSATION = 0.4
 # where the csp shield rises to the array's clock shield, clear of the array's plate pins
 SHIELD_TIE = 10.0
 OUTER_SHIELD_TIE = 30.0
+# the grounded bar over outn's crossing: height above the OTA and half length, in um. At 1.5 um
+# above the OTA it gave outn 35 aF more to vss than outp, at 2.5 um 12 aF less.
+CROSSING_BAR = (2.0, 1.8)
 
 # net names of a switch half's generic pins on each side
 HALF_NETS = {
@@ -94,10 +101,14 @@ def bus_top():
 def drop(cell, metal, x, y_from, net, width=0.4):
     """A vertical wire on met3 or met4 from y_from down to the net's track, with its via stack."""
     centre, _ = bus_track(net)
-    # The upper reference's drops and vcm's run on, open, past the lower reference's track, so
-    # that both references see the same drops beside them and the same crossings.
-    bottom = min(bus_track(ref)[0] for ref in REFERENCES) if net in REFERENCES + ("vcm",) else centre
-    kit.rect(cell, kit.METAL_LAYER[metal], x - width / 2, bottom - 0.3, x + width / 2, y_from)
+    # The upper reference's drops and vcm's run on, open, clear across the lower reference's
+    # track, so that both references see the same drops beside them and the same crossings.
+    # Ending on its centre line left vrefn 13 aF short of vrefp to vcm.
+    if net in REFERENCES + ("vcm",):
+        bottom, run_on = min(bus_track(ref)[0] for ref in REFERENCES), 0.6
+    else:
+        bottom, run_on = centre, 0.3
+    kit.rect(cell, kit.METAL_LAYER[metal], x - width / 2, bottom - run_on, x + width / 2, y_from)
     kit.via_stack(cell, "met2", metal, x - 0.3, centre - 0.3, x + 0.3, centre + 0.3)
 
 
@@ -208,6 +219,12 @@ def draw_mdac_core(workdir):
             kit.rect(core, kit.MET3, x0, cs_y - 0.7, x1, cs_y + 0.7)
         kit.rect(core, kit.MET3, plate_x0, cs_y - COMPENSATION / 2, plate_x1, cs_y + COMPENSATION / 2)
         kit.via_stack(core, "met2", "met3", sm_x - 0.3, cs_y - 0.2, sm_x + 0.3, cs_y + 0.2)
+        # outn's crossing over the load capacitors lies under the csp and csn risers, while
+        # outp's crossing under them faces the OTA's top vss line. A grounded bar over outn's,
+        # tied to both shield strips, gives the two crossings the same surroundings.
+        bar_x = sign * CROSSING_BAR[1]
+        kit.rect(core, kit.MET3, min(0, bar_x), ota_top + CROSSING_BAR[0] - 0.3, max(0, bar_x), ota_top + CROSSING_BAR[0] + 0.3)
+        kit.rect(core, kit.MET3, bar_x - 0.3, ota_top + CROSSING_BAR[0] - 0.3, bar_x + 0.3, cs_y)
         # the plate cuts the strip in two, so each piece has its own riser
         for tie_x in (sign * SHIELD_TIE, sign * OUTER_SHIELD_TIE):
             kit.rect(core, kit.MET3, tie_x - 0.3, cs_y, tie_x + 0.3, array_bottom + 1.2)
@@ -235,7 +252,7 @@ def draw_mdac_core(workdir):
         # Over the band's outer ends the halves differ (the reset inverter on the left, XMR5 on the
         # right), so a met3 strip from the OTA's vss strap lies under each entry there.
         x0, x1 = sorted((sign * ENTRY_SHIELD[0], sign * ENTRY_SHIELD[1]))
-        kit.rect(core, kit.MET3, x0, entry_y - 0.4, x1, entry_y + 0.4)
+        kit.rect(core, kit.MET3, x0, entry_y - ENTRY_SHIELD_BELOW, x1, entry_y + ENTRY_SHIELD_ABOVE)
 
     # OTA: side pins down to the bus in the gaps on both sides, the rest are ports in place.
     # The right-hand risers carry no current of note; they are there so that smn's drop passes

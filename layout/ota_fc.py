@@ -25,7 +25,7 @@ KINDS = {
     "n_b5": (NFET, dict(w=0.6, l=2.5, nf=1, topc=0)),       # XMB5
     "n_sink": (NFET, dict(w=5, l=1, nf=2, botc=0)),         # XM12/XM13 w=10
     "n_tail": (NFET, dict(w=12, l=1, nf=2, botc=0)),        # XM3 w=24, two wide fingers (narrow ones lose current)
-    "n_b": (NFET, dict(w=5, l=1, nf=1, botc=0)),            # XMB0-XMB2
+    "n_b": (NFET, dict(w=5, l=1, nf=1, botc=0)),            # XMB0-XMB2, XMB7
     "sn05": (NFET, dict(w=0.5, l=0.15, nf=1, topc=0)),      # switches, gate at the bottom
     "sn1": (NFET, dict(w=1, l=0.15, nf=1, topc=0)),
     "sp05": (PFET, dict(w=0.5, l=0.15, nf=1, botc=0)),      # switches, gate at the top
@@ -239,7 +239,9 @@ def draw_ota_fc(workdir, stage="all"):
     # XM3 stands in a centre column through R4, ch34 and R3; the gate tracks cross it on met2
     place("XM3", "n_tail", x_tail, bottom=r4_bottom)
     pair("XMB1", "XMB2", "n_b", x_b1, bottom=r4_bottom)
-    place("XMB0", "n_b", -x_b0, bottom=r4_bottom)
+    # XMB7, a dummy with drain and source on vss, stands opposite the ibias diode, which left
+    # ibias and vss 11 aF apart to sink_p and sink_n
+    pair("XMB0", "XMB7", "n_b", x_b0, bottom=r4_bottom)
     pair("XM12", "XM13", "n_sink", x_sink, bottom=r4_bottom)
     r4_top = r4_bottom + max(height(k) for k in ("n_b", "n_sink"))
 
@@ -474,7 +476,7 @@ def supplies(paint, devs, plan):
         for y0, y1 in ((plan["y_vss0"], plan["y_vss1"]), (plan["y_vsst0"], plan["y_vsst1"])):
             kit.cut_array(paint.cell, "met2", x - 0.4, y0, x + 0.4, y1)
     # R4 on the vss rail: rings and sources
-    for name, sources in (("XM3", (0, 2)), ("XM12", (0, 2)), ("XM13", (0, 2)), ("XMB0", (0,)), ("XMB1", (0,)),
+    for name, sources in (("XM3", (0, 2)), ("XM12", (0, 2)), ("XM13", (0, 2)), ("XMB0", (0,)), ("XMB7", (0, 1)), ("XMB1", (0,)),
                           ("XMB2", (1,))):
         ring_mcons(paint, devs[name], "bottom")
         to_rail(paint, devs[name], sources, plan["y_vss1"] - 0.1)
@@ -522,7 +524,7 @@ def bias(paint, devs, plan):
     t1, t3 = plan["y_t1"], plan["y_t3"]
     # ibias: every R4 gate, XMB0 as the diode; the track runs to the left edge for the port
     diode(paint, devs["XMB0"], 1, "top")
-    xs = [tab(paint, devs[n], "top", yi) for n in ("XMB0", "XMB1", "XMB2", "XM12", "XM13")]
+    xs = [tab(paint, devs[n], "top", yi) for n in ("XMB0", "XMB7", "XMB1", "XMB2", "XM12", "XM13")]
     paint.hwire(kit.MET2, -EDGE, EDGE, yi, M2W)
     # XM3's gate bar is up in the R3 zone: a met3 drop to the track, beside the tail link at x = 0
     m3 = devs["XM3"]
