@@ -26,8 +26,11 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Each configuration runs whole. The last line of each run is its verdict.
+# Four simulations run at a time. On one 8-core machine four converter decks side by side took
+# 46 s each and eight took 105 s each, so eight finish fewer runs an hour than four.
+JOBS ?= 4
 signoff:
-	@for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
+	@for config in $(SIGNOFF_CONFIGS); do signoff run -j $(JOBS) $$config || exit 1; done
 
 # each simulation's run time in the sign-off runs just made, and their sum
 times:

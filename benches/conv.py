@@ -111,6 +111,9 @@ XADC vdd 0 vinp vinn vrefp vrefn vcm clk rst_n {" ".join(BITS)} valid badc_cycli
 CVALID valid 0 20f
 {chr(10).join(f"C{bit} {bit} 0 20f" for bit in BITS)}
 
+* KLU factors the matrix in about half of Sparse 1.3's time, at the same tolerances
+.option klu
+
 .control
 save {saved}valid {" ".join(BITS)} i(VDD) vrefp vrefn
 tran 2n {periods * period:.6e} 0 {MAX_STEP:.0e}

@@ -81,9 +81,13 @@ VHOLDN xmdaca.smn hold_n 0
 VHOLDPS hold_p 0 {vcm}
 VHOLDNS hold_n 0 {vcm}
 
+* KLU factors the matrix in about half of Sparse 1.3's time, at the same tolerances
+.option klu
+
 .control
 save v(resqp) v(resqn) v(resrp) v(resrn) v(resfp) v(resfn) v(p1) i(VDD) i(VHOLDP) i(VHOLDN)
-tran 1n 2.4u
+* the step may grow to 5 ns between edges, with accuracy left to reltol and the truncation error
+tran 1n 2.4u 0 5n
 meas tran supply_start find i(VDD) at=20n
 meas tran tp1 when v(p1)=0.9 fall=3
 let tread = tp1 - 5n

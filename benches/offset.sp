@@ -56,9 +56,13 @@ VLON lon 0 {(1-dl)*vdd}
 * two comparators' clock inputs at the far end of the route
 CPCC pc 0 30f
 
+* KLU factors the matrix in about half of Sparse 1.3's time, at the same tolerances
+.option klu
+
 .control
 save v(resp) v(resn) v(p1) i(VDD)
-tran 1n 2.4u
+* the step may grow to 5 ns between edges, with accuracy left to reltol and the truncation error
+tran 1n 2.4u 0 5n
 meas tran supply_start find i(VDD) at=20n
 meas tran tp1 when v(p1)=0.9 fall=3
 let tread = tp1 - 5n
