@@ -51,21 +51,21 @@ For an ideal stage the code is floor(Vin/LSB + 512) with LSB = 2 x VREF / 1024 =
 Offset
 ------
 
-Both amplifiers store their offsets, so what is left is charge injection and the mismatch of the switches and capacitors. The stage's one-pass residue at Vin = 0 with D = 0 is the converter's input-referred offset, because the loop adds the stage's offset with weights 1, 1/2, 1/4 and so on. Over 30 fixed seeds at typical its mean +- 3 sigma lies within -0.237 to +0.249 mV, a mean of +0.006 mV (run: offset). The first drawn core added +0.17 mV to the mean, through clocks that reached one summing node more than the other, which mirroring its halves removed. The whole converter at Vin = 0 on the first three of those seeds reads the same first residue to within 0.011 mV (run: conv_offset), so the stage bench stands for the converter, and its code equals the ideal loop's for an input of that offset on all three seeds.
+Both amplifiers store their offsets, so what is left is charge injection and the mismatch of the switches and capacitors. The stage's one-pass residue at Vin = 0 with D = 0 is the converter's input-referred offset, because the loop adds the stage's offset with weights 1, 1/2, 1/4 and so on. Over 30 fixed seeds at typical its mean +- 3 sigma lies within -0.188 to +0.181 mV, a mean of -0.004 mV (run: offset). The first drawn core added +0.17 mV to the mean, through clocks that reached one summing node more than the other, which mirroring its halves removed. The whole converter at Vin = 0 on the first three of those seeds reads the same first residue to within 0.002 mV (run: conv_offset), so the stage bench stands for the converter, and its code equals the ideal loop's for an input of that offset on all three seeds.
 
 Design notes
 ------------
 
 Both amplifiers are folded cascodes with switched-capacitor common-mode feedback, 12 uA a side in the input pair for a gm of 167 to 223 uS over the corners on the drawn OTA (run: mdac_ota), with 0.6 pF across the outputs to set the crossover in the unity-gain phases. Their gain is 73.4 dB at worst (ss_hot) and 78.7 dB at typical (runs: sha_ota, mdac_ota).
 
-The MDAC's capacitors are 2 + 2 units of 250 fF cap_mim_m3_1 a side, common-centroid in a 6 x 4 array whose ring of dummies and grounded fences on every metal give each unit the same surroundings. The comparator clock runs along the array's bottom edge under a met2 shield, and the summing-node routes cross it there, mirrored, so that the extraction finds no capacitance from the route to either summing node and the clock moves no residue (run: mdac_coupling). The wiring between each output and its summing node, 0.25 fF in all, would make the gain of two 0.045% low, and a small csp plate under each summing-node route restores it, so the ratio error was 0.006 to 0.009% over the corners on the first drawn core. The mirrored OTA entry adds wiring between each output and its summing node, so the gain of two is now 0.017 to 0.023% low (run: mdac_ratio), well inside the 0.05% limit, and the compensation plate has not been resized for it. The reference gain C_dac / C_fb is 1.0002 to 1.0003, a full-scale error that costs no linearity. The MDAC settles to 0.208 mV in 350 ns at ss_cold, with tau 46.1 ns (run: mdac_settle). doc/layout.png shows the core: the array on top, the two mirrored switch halves with their deep n-well pockets either side of the OTA, and the supply, clock and reference bus below.
+The MDAC's capacitors are 2 + 2 units of 250 fF cap_mim_m3_1 a side, common-centroid in a 6 x 4 array whose ring of dummies and grounded fences on every metal give each unit the same surroundings. The comparator clock runs along the array's bottom edge under a met2 shield, and the summing-node routes cross it there, mirrored, so that the extraction finds no capacitance from the route to either summing node and the clock moves no residue (run: mdac_coupling). The wiring between each output and its summing node, 0.25 fF in all, would make the gain of two 0.045% low, and a small csp plate under each summing-node route restores it, so the ratio error was 0.006 to 0.009% over the corners on the first drawn core. The mirrored OTA entry adds wiring between each output and its summing node, so the gain of two is now 0.017 to 0.023% low (run: mdac_ratio), well inside the 0.05% limit, and the compensation plate has not been resized for it. The reference gain C_dac / C_fb is 1.0002 to 1.0003, a full-scale error that costs no linearity. The MDAC settles to 0.220 mV in 350 ns at ss_cold, with tau 46.3 ns (run: mdac_settle). doc/layout.png shows the core: the array on top, the two mirrored switch halves with their deep n-well pockets either side of the OTA, and the supply, clock and reference bus below.
 
 Every switch that passes a mid-rail signal has its bodies on its signal terminal while it conducts (the nfets in deep n-well) and on its rails while it is open. With the bodies on the rails such a switch passes about 450 kohm per um of gate at 0.9 V at the slow corner, cold, at 1.7 V (a hand run of one transmission gate, not a committed bench), which stalled settling and cost the loops their phase margin. A body left on its signal while open puts a junction between two nodes that can be far apart: on the offset-storage switches it cost 0.6% of gain a pass (run: conv at 0.45 V, which read 969 against 972 before they were switched), and on the residue switches an over-range residue forward-biased them against the bottom plates that follow VIN, so that -0.45 V after +0.8 V coded 89 against 51 (design review, R28). The over-range run now codes that pair right at every corner (run: over_range). Each body now follows its signal through a small switch of its own and goes to its rail through another.
 
 Symmetry of the core
 --------------------
 
-The two halves of the core are mirror images down to the OTA's pins, so that a parasitic reaches one summing node as it reaches the other and leaves no offset. tools/coupling_table.py reads the flat extractions of the OTA and the core and pairs every net of one half with its mirror. A net of one half must couple to a member of a differential pair as its mirror net couples to the other member, and a shared net (clocks, vcm, rails, bias, cmo and cmi) must couple to both members alike. The limit is 10 aF, or 5 aF for a clock. vrefp and vrefn count as mirror nets. Out of 331 comparisons, 10 are outside their limit, by 35 aF at most. The table gives the clocks' couplings to the summing nodes, the outputs' capacitance to vss and every comparison outside its limit (run: coupling_table on the core's extraction). clkc couples to neither summing node.
+The two halves of the core are mirror images down to the OTA's pins, so that a parasitic reaches one summing node as it reaches the other and leaves no offset. tools/coupling_table.py reads the flat extractions of the OTA and the core and pairs every net of one half with its mirror. A net of one half must couple to a member of a differential pair as its mirror net couples to the other member, and a shared net (clocks, vcm, rails, bias, cmo and cmi) must couple to both members alike. The limit is 10 aF, or 5 aF for a clock. vrefp and vrefn count as mirror nets. Out of 330 comparisons, 2 are outside their limit, by 15.8 aF at most. The table gives the clocks' couplings to the summing nodes, the outputs' capacitance to vss, the two comparisons outside their limit and those that were outside it before the last changes to the drawing (run: coupling_table on the core's extraction). clkc couples to neither summing node.
 
 .. list-table::
    :header-rows: 1
@@ -128,46 +128,46 @@ The two halves of the core are mirror images down to the OTA's pins, so that a p
      - sink_p to ibias
      - sink_n to ibias
      - 879.3
-     - 867.6
+     - 878.3
      - 10
    * - ota_fc
      - sink_p to vss
      - sink_n to vss
      - 2142.3
-     - 2153.4
+     - 2145.5
      - 10
    * - mdac_core
      - outp to vss
      - outn to vss
-     - 8828.1
-     - 8793.6
+     - 8827.9
+     - 8825.4
      - 10
    * - mdac_core
      - smp to vss
      - smn to vss
-     - 46552.4
-     - 46533.7
+     - 46736.4
+     - 46720.6
      - 10
    * - mdac_core
      - cmo to smp
      - cmo to smn
      - 272.4
-     - 284.3
+     - 279.4
      - 10
    * - mdac_core
      - the OTA's reset_b to smp
      - reset_b to smn
-     - 254.4
+     - 249.5
      - 244.2
      - 10
    * - mdac_core
      - vcm to vrefp
      - vcm to vrefn
      - 8727.4
-     - 8713.9
+     - 8725.1
      - 10
 
-The sink rows of ota_fc appear again in mdac_core, so they count twice among the 10. XMB0, the ibias diode, is the one bias device without a partner in the other half, and is the likely cause. The load capacitors' crossings run on met3, so outp couples 264.8 aF to smp and outn 260.2 aF to smn. With outp's crossing on met4 the two differed by 20 aF, because that crossing faced smp's entry into the OTA and nothing faced smn's. Since then smp has 19 aF more to vss than smn, and outp 35 aF more than outn, in the core only. Both are capacitance to ground, which the loop gain divides down, and their cause is not traced yet. With the halves mirrored the offset's mean +- 3 sigma over the 30 seeds lies within -0.237 to +0.249 mV, a mean of +0.006 mV against +0.17 mV on the first drawn core (run: offset, in the clean-clone CI run of this layout).
+XMB0, the ibias diode, had no partner in the other half, and ibias and vss reached sink_p and sink_n 11 aF apart, in both cells. XMB7, a dummy of the same size with drain and source on vss, now stands opposite it. The load capacitors' crossings run on met3, so outp couples 264.8 aF to smp and outn 260.2 aF to smn. In the core, outn's crossing lies under the csp and csn risers while outp's faces the OTA's top vss line, which gave outp 35 aF more to vss, and a grounded bar over outn's crossing now brings the two within 2.5 aF. The drops of vcm and vrefp now run clear across vrefn's track, and the shield under each summing node's entry over the band's outer switches now reaches 1.2 um above the entry. What is left is inp's 15.0 aF more to vss than inn in the OTA, which smp carries into the core (15.8 aF). It is capacitance to ground, which the loop gain divides down, and its cause is not traced yet. Over the 30 seeds the offset's mean +- 3 sigma now lies within -0.188 to +0.181 mV, a mean of -0.004 mV against +0.17 mV on the first drawn core (run: offset at tt through signoff/badc_cyclic10.toml). XMB7 moves every later device's mismatch draw, so these seeds are not the draws of the earlier -0.237 to +0.249 mV.
 
 Power
 -----

@@ -116,12 +116,22 @@ mdac_core, ota_fc: the halves were not mirror images at the OTA
 
 On the first drawn core the offset's mean moved from near 0 to +0.17 mV, and the extraction showed p2 coupling 296 aF to smp against 232 aF to smn. The OTA took its supply and clock pins down to the bus on its left side only, beside smp's drop. Inside the OTA, inp coupled 917 aF to cascode_n against 1 aF for inn, because the bias links from XMB1, XMB2 and XMB4 and the R1 devices XMB4 and XMB6 differed between the two input risers. The 0.6 pF output load was one capacitor, and its bottom plate gave outn 5.1 fF more to the substrate than outp. The OTA's side pins now go down on both sides, each bias link has an open copy in the other half, the input risers rise over XMB3 under a vdd plate, and the load is two capacitors in antiparallel, one a half. The references, which shared one edge of the bus, now sit either side of vcm between grounded guards. The coupling table went from 68 comparisons outside their limit to 9, the largest 20 aF, and the offset's mean is +0.003 mV, with mean +- 3 sigma within -0.217 to +0.223 mV (run: offset).
 
-CI run time: 12,100 to 15,100 s of simulation against a budget of 10,000 s
---------------------------------------------------------------------------
+CI run time: 12,100 to 15,100 s of simulation against a budget of 10,000 s, until KLU
+-------------------------------------------------------------------------------------
 
-The summed run time of `make test` was about 23,000 s, two thirds of it in the 58 converter runs of 32 periods. The first conversion after reset is now flagged, so conv ends 18 periods in, and it takes a 10 ns maximum step, which on a profile at tt and 0.15 V (`rusage all`) cut the accepted points from 35,611 to 14,190 and the run from 257 s to 117 s with the codes unchanged. The decision-window inputs run back to back, one transient a corner, and over_range, power, mdac_settle, offset and mdac_coupling end where their figures are read. That brought the sum to 12,133 s on the final clean clone, and to 12,600 and 15,117 s on two others on the same machine (tools/run_times.py). Two more attempts on the converter run at tt and 0.15 V, each against the same deck run beside it, did not help. Gear integration in place of the trapezoidal rule took 166 s against 137 s, with 19,281 accepted and 7,410 rejected points against 14,221 and 5,135. An iteration limit of 40 in place of 10 (itl4) changed nothing, because the rejected points are rejected on truncation error and not on convergence. What is left is set by the clock edges: about 700 of a period's points fall in the 50 ns after its two edges, where the comparators regenerate and the switches and amplifiers slew. conv (50 runs of 105 to 194 s on the final clone) and over_range (five runs of 622 to 706 s) hold the sum, and it stays on signoff/pending.
+The summed run time of `make test` was about 23,000 s, two thirds of it in the 58 converter runs of 32 periods. The first conversion after reset is now flagged, so conv ends 18 periods in, and it takes a 10 ns maximum step, which on a profile at tt and 0.15 V (`rusage all`) cut the accepted points from 35,611 to 14,190 and the run from 257 s to 117 s with the codes unchanged. The decision-window inputs run back to back, one transient a corner, and over_range, power, mdac_settle, offset and mdac_coupling end where their figures are read. That brought the sum to 12,133 s on the final clean clone, and to 12,600 and 15,117 s on two others on the same machine (tools/run_times.py). Two more attempts on the converter run at tt and 0.15 V, each against the same deck run beside it, did not help. Gear integration in place of the trapezoidal rule took 166 s against 137 s, with 19,281 accepted and 7,410 rejected points against 14,221 and 5,135. An iteration limit of 40 in place of 10 (itl4) changed nothing, because the rejected points are rejected on truncation error and not on convergence. What is left is set by the clock edges: about 700 of a period's points fall in the 50 ns after its two edges, where the comparators regenerate and the switches and amplifiers slew. conv (50 runs of 105 to 194 s on that clone) and over_range (five runs of 622 to 706 s) held the sum. Sixty percent of a converter run went to device evaluation and a fifth to factoring and solving the matrix, so the transient benches now factor with KLU in place of Sparse 1.3: beside each other, the converter run at tt and 0.15 V took 88 s against 106 s with the same code, and every figure of those benches at tt stayed the same. The loop benches keep Sparse 1.3, since KLU gave their .ac a loop gain of -153 dB in the hold and storage cases. offset and mdac_coupling took a 1 ns maximum step from their print step and now take 5 ns, which halves them (offset moved by 0.3 uV, the shield-gap fault reads 0.344 mV either way). CI runs four simulations at a time, since on the slower machine four side by side ran nearly as fast as one alone. The sum is 9,372 s on a clean clone of db1b33d, with conv at 4,552 s and over_range at 2,153 s (README, CI time).
 
 ota_fc, mdac_core: outp's capacitor crossing faced smp's entry
 --------------------------------------------------------------
 
 With the halves mirrored, outp still coupled 280.5 aF to smp against 260.2 aF from outn to smn, and moving the load capacitors 2 um did not change it. Drawing the crossings mirrored (outn under the bottom) turned the difference to +20.2 aF, so the cause was the met4 crossing under the capacitor row, which lies 5 um above smp's met4 entry into the OTA and ends before smn's. A grounded met4 bar between them balanced the two but gave smp 22 aF and outp 32 aF more to vss. Both crossings now run on met3, 1.45 um clear of the capacitors as the MIM spacing rules ask, and the difference is 4.6 aF. The two outer pieces of each csp shield strip, cut off from the tie riser by the compensation plate, floated with 2 fF to csp, and each now has its own riser to the array's shield.
+
+ota_fc, mdac_core: ten mirror comparisons outside their limit
+-------------------------------------------------------------
+
+After the two attempts above, tools/coupling_table.py still found 10 of 331 comparisons outside their limit, each with its own cause. The ibias diode XMB0 had nothing opposite it, so ibias and vss reached sink_p and sink_n 11.6 and 11.1 aF apart. XMB7, a dummy of the same size with drain and source on vss, now stands opposite it (1.0 and 3.1 aF). outn's load crossing runs under the csp and csn risers in the core, while outp's faces the OTA's top vss line, so outp had 34.5 aF more to vss. A grounded met3 bar 2 um above the OTA, tied to both csp shield strips, now covers outn's crossing (2.5 aF). At 1.5 um the bar overshot to -34.5 aF and at 2.5 um it left 12.3 aF. The drops of vcm and vrefp ended on the centre line of vrefn's track, which gave vrefn 13.4 aF less to vcm than vrefp. They now run clear across it (2.2 aF). The shield under smp's entry over the band's outer switches was as tall as the entry, and the nfets' inner strips below it (reset_b on the left, cmo on the right) still reached the entries 10 to 12 aF apart. Raised to 1.2 um above the entry, it leaves 5.3 aF (reset_b) and -7.0 aF (cmo), at a cost of 184 aF more from each summing node to vss. Two comparisons of 330 are left: inp has 15.0 aF more to vss than inn in the OTA, and smp 15.8 aF more than smn in the core, which carries it (run: coupling_table on `signoff extract signoff/badc_cyclic10_core.toml`). The cause is not traced. Trial copies of XM3's ibias drop and of XMB5's guard ring and strap in the other half changed nothing, nor did moving both input risers 0.6 um or swapping the load crossings. Moving the input lines' met3 run across the band's pfet row by -0.6 and +0.8 um gave 17.2 and 12.9 aF, yet a vdd plate under that run changed nothing. The nearest shapes that differ between the halves are XMB4 and XMB6 in R1, which have different gates and sizes. With these changes the offset's mean +- 3 sigma over the 30 seeds lies within -0.188 to +0.181 mV, a mean of -0.004 mV and a sigma of 0.062 mV (run: offset at tt through signoff/badc_cyclic10.toml). XMB7 moves the mismatch draws of the devices after it, so the seeds are not the draws of the earlier -0.237 to +0.249 mV.
+
+conv_offset: a figure far under its limit refused as a unit slip
+----------------------------------------------------------------
+
+With the dummy opposite the ibias diode the kit's mismatch draws moved, and the converter's first residue at Vin = 0 came within 0.002 mV of the offset bench's on all three seeds, against 0.011 mV before. signoff refuses a lone-max figure that far under its limit in a prefixed unit as a likely unit slip, so a clean-clone run of those benches failed the converter-offset row. offset_gap_mv is the difference of residue_mv, the residue in volts times 1000, and vos_mv, which the offset deck prints in mV, so the unit is right. The conv_offset bench now lists it under as_printed, as mdac_settle and mdac_coupling list error_mv.

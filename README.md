@@ -48,16 +48,16 @@ signoff/badc_cyclic10_core.toml checks both drawn cells (DRC, LVS, extraction) w
 
 ## Results
 
-All figures are from one `signoff run signoff/badc_cyclic10.toml` in a clean clone (the CI run of the commit that mirrored the core's halves and flagged the first conversion), at the five corners of the specification (tt at 1.8 V and 27 C, ss at 1.7 V and -40 and 85 C, ff at 1.9 V and -40 and 85 C). "Extracted" means that the run simulated the extraction of the drawn MDAC core and OTA (capacitance only), with every other block from its schematic.
+All figures are from one `signoff run signoff/badc_cyclic10.toml` in a clean clone (the CI run of db1b33d, CI time below), at the five corners of the specification (tt at 1.8 V and 27 C, ss at 1.7 V and -40 and 85 C, ff at 1.9 V and -40 and 85 C). "Extracted" means that the run simulated the extraction of the drawn MDAC core and OTA (capacitance only), with every other block from its schematic.
 
 | Figure | Limit | Typical | Worst corner | Source | Run |
 |---|---|---|---|---|---|
 | SHA OTA DC gain | >= 72 dB | 78.7 dB | 73.4 dB (ss_hot) | extracted OTA | sha_ota |
 | MDAC OTA DC gain | >= 72 dB | 78.7 dB | 73.4 dB (ss_hot) | extracted OTA | mdac_ota |
-| MDAC settling error at 350 ns | <= 0.49 mV | 0.020 mV | 0.208 mV (ss_cold, tau 46.1 ns) | extracted core | mdac_settle |
+| MDAC settling error at 350 ns | <= 0.49 mV | 0.020 mV | 0.220 mV (ss_cold, tau 46.3 ns) | extracted core | mdac_settle |
 | Gain-of-two ratio error | <= 0.05% | 0.0193% | 0.0227% (ff_hot) | extracted core | mdac_ratio |
 | Residue error from the clock route | <= 0.12 mV | 0 mV | 0 mV | extracted core | mdac_coupling |
-| Offset, mean +- 3 sigma, 30 seeds | within +-3 mV | -0.237 to +0.249 mV | (tt only) | extracted core, schematic SHA | offset |
+| Offset, mean +- 3 sigma, 30 seeds | within +-3 mV | -0.188 to +0.181 mV | (tt only) | extracted core, schematic SHA | offset |
 | Supply power at 100 kS/s | <= 0.6 mW | 0.256 mW | (tt only) | extracted core | power |
 | Code error, ten inputs, typical | <= 2 LSB | 0 LSB | | extracted core | conv |
 | Code error, ten inputs | <= 2 LSB | 0 LSB | 1 LSB (-0.05 V at ss_cold and ff_hot, 0.25 V at ff_hot) | extracted core | conv |
@@ -91,7 +91,7 @@ The project adds rows of its own for the parts that the specification's rows res
 | Code after a conversion at +-0.8 V, at the other end of the range | <= 2 LSB | 0 LSB | 0 LSB | extracted core | over_range |
 | Codes at +-0.6 and +-0.8 V against 1023 and 0 | <= 2 LSB | 0 LSB | 0 LSB | extracted core | over_range |
 | Over-range codes on the wrong half of the range | 0 | 0 | 0 | extracted core | over_range |
-| Converter's first residue at Vin = 0 against the offset bench's vos_mv, same seed, 3 seeds | <= 0.1 mV | 0.011 mV, worst of 3 | (tt only) | extracted core | conv_offset |
+| Converter's first residue at Vin = 0 against the offset bench's vos_mv, same seed, 3 seeds | <= 0.1 mV | 0.002 mV, worst of 3 | (tt only) | extracted core | conv_offset |
 | Converter's code at Vin = 0 against the ideal loop fed vos_mv, 3 seeds | <= 1 LSB | 0 LSB | (tt only) | extracted core | conv_offset |
 | First code after the supply ramp and reset, 0.15 V, against the ideal loop | <= 2 LSB | 0 LSB (665, VALID at 17.28 us) | (tt only) | extracted core | power |
 
@@ -99,7 +99,7 @@ The drawn blocks alone, in signoff/badc_cyclic10_core.toml (the five corners, bi
 
 conv_offset runs benches/offset.sp and the whole converter at Vin = 0 on one seed. Both instantiate the reset inverter, clock generator, bias, SHA and MDAC first and in the same order, and the kit's mismatch draws follow the order of instances, so those blocks get the same draws in both runs.
 
-The extraction finds no capacitance between the clock route and either summing node, so the clock-coupling error is 0 at every corner (mdac_coupling prints route_smp_af and route_smn_af). Opening the shield over one crossing by 3 um gives 99.5 aF (the shield_gap fault). The two halves of the core are mirror images down to the OTA's pins, and tools/coupling_table.py prints each net's coupling to a pair member beside its mirror net's from `signoff extract`. Every clock reaches smp and smn alike, and outp couples to smp within 4.6 aF of outn to smn, but 10 of 331 comparisons are still over their 10 aF limit, the largest 34.5 aF (vss to outp against outn), and stand on signoff/pending (doc/datasheet.rst, Symmetry of the core). Mirroring moved the offset's mean from +0.17 mV on the first drawn core to +0.006 mV (run: offset), and the converter now codes all ten inputs exactly at tt. The extra wiring between each output and its summing node made the ratio error negative, -0.019% at tt.
+The extraction finds no capacitance between the clock route and either summing node, so the clock-coupling error is 0 at every corner (mdac_coupling prints route_smp_af and route_smn_af). Opening the shield over one crossing by 3 um gives 99.5 aF (the shield_gap fault). The two halves of the core are mirror images down to the OTA's pins, and tools/coupling_table.py prints each net's coupling to a pair member beside its mirror net's from `signoff extract`. Every clock reaches smp and smn alike, and outp couples to smp within 4.6 aF of outn to smn, but 2 of 330 comparisons are still over their 10 aF limit, inp against inn to vss in the OTA (15.0 aF) and smp against smn to vss in the core (15.8 aF), and stand on signoff/pending (doc/datasheet.rst, Symmetry of the core). Mirroring moved the offset's mean from +0.17 mV on the first drawn core to -0.004 mV (run: offset), and the converter now codes all ten inputs exactly at tt. The extra wiring between each output and its summing node made the ratio error negative, -0.019% at tt.
 
 The first conversion after RST_N rises is flagged, so a conversion after wake-up costs one conversion: the first VALID comes at 15.47 us in the converter run and at 17.28 us after the supply ramp (runs: conv, power). The over-range run converts +0.6, +0.8, -0.45, -0.6, -0.8 and +0.45 V back to back from time 0 and then holds the last residue for one conversion. The held residue moves by 0.054 LSB at most (ss_cold), which bounds the leakage of the open switches. The reference seen at the MDAC is 499.87 mV (run: conv at 0.15 V, tt).
 
@@ -107,33 +107,36 @@ The first conversion after RST_N rises is flagged, so a conversion after wake-up
 
 CI's budget is its run time, the sum of every simulation's own time, because machines differ in how well parallel ngspice runs share the cores: on one 8-core machine eight converter runs side by side each ran 2.3 to 3.5 times slower than one alone. The budget is 10,000 s without the behavioural model. `make test` prints each run's time and their sum (tools/run_times.py, from the run folders signoff leaves).
 
-On a clean clone of the final commit with 8 cores and an empty HOME, .ci/run took 31.6 minutes (1,897 s) and the runs added up to 12,133 s (12,118 s in signoff/badc_cyclic10.toml and 15 s in signoff/badc_cyclic10_core.toml), against about 23,000 s before the cuts below. The budget is missed, and the miss is on signoff/pending. The sum moves with how the machine shares its cores: a clean clone of the same benches and layout one commit earlier, on the same machine, gave every figure the same and added up to 15,117 s, and before the output crossings moved a third gave 12,600 s. The converter run at tt and 0.15 V took 104 s in one and 189 s in another, with the same 14,214 accepted points. Each bench's time for one run, from the 15,117 s run (the final run's conv took 91 to 146 s a run, over_range 490 to 528 s and power 275 s):
+On a clean clone of db1b33d with 8 cores and an empty HOME, .ci/run passed in 42.8 minutes (2,565 s) and the runs added up to 9,372 s in signoff/badc_cyclic10.toml and 25 s in signoff/badc_cyclic10_core.toml, against about 23,000 s before the cuts below and 12,133 s on the clean clone of 92283e0, before KLU. The sum moves with how the machine shares its cores: before KLU, three clean clones of nearly the same benches on this machine printed the same figures and added up to 12,133, 12,600 and 15,117 s. A clean-clone run with the converter-offset row's figure at 0.002 mV stopped there, because signoff refused it as a likely unit slip (doc/failures.rst), and the row now names its figure as printed in mV. Each bench's time for one run in the clone of db1b33d (tools/run_times.py):
 
 | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| conv, each of 10 inputs | 111 to 191 s | 115 to 155 s | 133 to 194 s | 115 to 164 s | 105 to 131 s |
-| decision_window (four inputs back to back) | | 427 s | | | 351 s |
-| over_range (six conversions and a held residue) | 648 s | 706 s | 622 s | 703 s | 647 s |
-| mdac_settle (eight cases) | 92 s | 81 s | 77 s | 102 s | 94 s |
-| mdac_coupling | 114 s | 91 s | 121 s | 146 s | 111 s |
-| comparator | 36 s | 38 s | 37 s | 39 s | 39 s |
-| sha_loop, mdac_loop | 23 s, 18 s | 24 s, 20 s | 23 s, 22 s | 25 s, 24 s | 6 s, 5 s |
-| clkgen | 13 s | 13 s | 12 s | 19 s | 13 s |
-| offset, each of 30 seeds | 18 to 37 s | | | | |
-| conv_offset, each of 3 seeds (offset deck, then converter) | 169 to 208 s | | | | |
-| power | 375 s | | | | |
-| sha_ota, mdac_ota, mdac_ratio, bias_start, refsel | 1 to 4 s each | | | | |
-| logic_tb, logic_reset, logic_flow (no corners) | 7 s, under 1 s, 171 s | | | | |
+| conv, each of 10 inputs | 68 to 78 s | 82 to 91 s | 76 to 95 s | 83 to 146 s | 95 to 134 s |
+| decision_window (four inputs back to back) | | 265 s | | | 237 s |
+| over_range (six conversions and a held residue) | 430 s | 448 s | 419 s | 449 s | 406 s |
+| mdac_settle (eight cases) | 58 s | 61 s | 56 s | 77 s | 54 s |
+| mdac_coupling | 25 s | 25 s | 20 s | 32 s | 21 s |
+| comparator | 42 s | 42 s | 38 s | 40 s | 36 s |
+| sha_loop, mdac_loop | 26 s, 18 s | 27 s, 22 s | 26 s, 20 s | 28 s, 21 s | 7 s, 5 s |
+| clkgen | 12 s | 12 s | 13 s | 14 s | 13 s |
+| offset, each of 30 seeds | 6 to 7 s | | | | |
+| conv_offset, each of 3 seeds (offset deck, then converter) | 99 to 106 s | | | | |
+| power | 169 s | | | | |
+| sha_ota, mdac_ota, mdac_ratio, bias_start, refsel | 1 to 5 s each | | | | |
+| logic_tb, logic_reset, logic_flow (no corners) | 5 s, under 1 s, 178 s | | | | |
 
-The faults took 507 s of run time (the shield gap reruns mdac_coupling at five corners, 81 to 117 s each), and signoff/badc_cyclic10_core.toml 13 s. conv (50 runs, 7,103 s) and over_range (3,326 s) hold the sum.
+The faults took 387 s (the shield gap reruns mdac_coupling at five corners, 37 to 134 s each). conv holds 4,552 s of the sum and over_range 2,153 s.
 
 What was cut, with nothing dropped and every bench at reltol = 1e-4:
 - The first conversion after reset is flagged, so conv holds RST_N low for half a period and ends 18 periods in, just after it reads the first code, in place of 32 periods.
 - The converter runs take a 10 ns maximum step in place of the 2 ns print step. On a profile of conv at tt and 0.15 V (`rusage all`) this and the shorter run cut the accepted points from 35,611 to 14,190 and the run from 257 s to 117 s, with the same codes on the ten inputs at tt and ss_cold.
 - The four decision-window inputs run back to back in one transient a corner, in place of eight converter runs.
 - over_range starts its sequence at time 0, power ends two conversions after the first VALID, mdac_settle holds its last p1 for 1 us (20 time constants at ss_cold) with a 5 ns maximum step, and offset and mdac_coupling end where their figures are read.
+- The transient benches (the converter runs, power, mdac_settle, mdac_coupling and offset) factor their matrix with KLU in place of Sparse 1.3. Beside each other, the converter run at tt and 0.15 V took 88 s against 106 s, with the factor time down from 17.9 to 9.9 s and the same code, and every figure of those benches at tt was unchanged. The loop benches keep Sparse 1.3, because with KLU their .ac gave a loop gain of -153 dB in the hold and storage cases.
+- offset and mdac_coupling take a 5 ns maximum step in place of their 1 ns print step, which halves their time. offset's mean +- 3 sigma moved by 0.3 uV, and the shield-gap fault still reads 0.344 mV.
+- CI runs four simulations at a time (`make test JOBS=4`, the default). On the slower 8-core machine four converter decks side by side took 46 s each and eight took 105 s each, so four finish more runs an hour there. On this machine it costs wall time: the clone of db1b33d took 42.8 minutes, past the specification's aim of 30 minutes on 8 cores, where the clone of 92283e0, with eight at a time and a larger sum, took 31.6 minutes.
 
-Two further attempts on the converter run did not help (doc/failures.rst): Gear integration took longer, and a higher iteration limit changed nothing, because the rejected points fail on truncation error. About 700 of each period's 790 points fall in the 50 ns after its two clock edges, where the comparators regenerate and the switches and amplifiers slew.
+Two attempts on the converter run did not help (doc/failures.rst): Gear integration took longer, and a higher iteration limit changed nothing, because the rejected points fail on truncation error. About 700 of each period's 790 points fall in the 50 ns after its two clock edges, where the comparators regenerate and the switches and amplifiers slew.
 
 signoff/pending names every row, cell, bench and fault still open, with its reason. CI prints it.
 
