@@ -48,7 +48,7 @@ signoff/badc_cyclic10_core.toml checks both drawn cells (DRC, LVS, extraction) w
 
 ## Results
 
-All figures are from one `signoff run signoff/badc_cyclic10.toml` in a clean clone (the CI run of db1b33d, CI time below), at the five corners of the specification (tt at 1.8 V and 27 C, ss at 1.7 V and -40 and 85 C, ff at 1.9 V and -40 and 85 C). "Extracted" means that the run simulated the extraction of the drawn MDAC core and OTA (capacitance only), with every other block from its schematic.
+All figures are from one `signoff run signoff/badc_cyclic10.toml` in a clean clone (the CI run of 171198a, CI time below; the clean clone of db1b33d printed the same figures), at the five corners of the specification (tt at 1.8 V and 27 C, ss at 1.7 V and -40 and 85 C, ff at 1.9 V and -40 and 85 C). "Extracted" means that the run simulated the extraction of the drawn MDAC core and OTA (capacitance only), with every other block from its schematic.
 
 | Figure | Limit | Typical | Worst corner | Source | Run |
 |---|---|---|---|---|---|
@@ -107,25 +107,25 @@ The first conversion after RST_N rises is flagged, so a conversion after wake-up
 
 CI's budget is its run time, the sum of every simulation's own time, because machines differ in how well parallel ngspice runs share the cores: on one 8-core machine eight converter runs side by side each ran 2.3 to 3.5 times slower than one alone. The budget is 10,000 s without the behavioural model. `make test` prints each run's time and their sum (tools/run_times.py, from the run folders signoff leaves).
 
-On a clean clone of db1b33d with 8 cores and an empty HOME, .ci/run passed in 42.8 minutes (2,565 s) and the runs added up to 9,372 s in signoff/badc_cyclic10.toml and 25 s in signoff/badc_cyclic10_core.toml, against about 23,000 s before the cuts below and 12,133 s on the clean clone of 92283e0, before KLU. The sum moves with how the machine shares its cores: before KLU, three clean clones of nearly the same benches on this machine printed the same figures and added up to 12,133, 12,600 and 15,117 s. A clean-clone run with the converter-offset row's figure at 0.002 mV stopped there, because signoff refused it as a likely unit slip (doc/failures.rst), and the row now names its figure as printed in mV. Each bench's time for one run in the clone of db1b33d (tools/run_times.py):
+On a clean clone of 171198a with 8 cores and an empty HOME, .ci/run passed in 45.7 minutes (2,742 s) and the runs added up to 10,166 s in signoff/badc_cyclic10.toml and 17 s in signoff/badc_cyclic10_core.toml, 166 s over the budget of 10,000 s, against about 23,000 s before the cuts below and 12,133 s on the clean clone of 92283e0, before KLU. A clean clone of db1b33d, whose benches, cells and layout are those of 171198a, printed the same figures and added up to 9,372 s in 42.8 minutes, so the same benches land either side of the budget, and the miss stands on signoff/pending. The sum moves with how the machine shares its cores: the same converter run at tt and 0.15 V took 68 to 78 s in one clone and 91 to 98 s in the other, and before KLU three clean clones of nearly the same benches on this machine added up to 12,133, 12,600 and 15,117 s. A clean-clone run with the converter-offset row's figure at 0.002 mV stopped there, because signoff refused it as a likely unit slip (doc/failures.rst), and the row now names its figure as printed in mV. Each bench's time for one run in the clone of 171198a (tools/run_times.py):
 
 | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| conv, each of 10 inputs | 68 to 78 s | 82 to 91 s | 76 to 95 s | 83 to 146 s | 95 to 134 s |
-| decision_window (four inputs back to back) | | 265 s | | | 237 s |
-| over_range (six conversions and a held residue) | 430 s | 448 s | 419 s | 449 s | 406 s |
-| mdac_settle (eight cases) | 58 s | 61 s | 56 s | 77 s | 54 s |
-| mdac_coupling | 25 s | 25 s | 20 s | 32 s | 21 s |
-| comparator | 42 s | 42 s | 38 s | 40 s | 36 s |
-| sha_loop, mdac_loop | 26 s, 18 s | 27 s, 22 s | 26 s, 20 s | 28 s, 21 s | 7 s, 5 s |
-| clkgen | 12 s | 12 s | 13 s | 14 s | 13 s |
-| offset, each of 30 seeds | 6 to 7 s | | | | |
-| conv_offset, each of 3 seeds (offset deck, then converter) | 99 to 106 s | | | | |
-| power | 169 s | | | | |
-| sha_ota, mdac_ota, mdac_ratio, bias_start, refsel | 1 to 5 s each | | | | |
-| logic_tb, logic_reset, logic_flow (no corners) | 5 s, under 1 s, 178 s | | | | |
+| conv, each of 10 inputs | 91 to 98 s | 93 to 134 s | 85 to 123 s | 91 to 134 s | 79 to 100 s |
+| decision_window (four inputs back to back) | | 261 s | | | 242 s |
+| over_range (six conversions and a held residue) | 413 s | 445 s | 415 s | 438 s | 372 s |
+| mdac_settle (eight cases) | 78 s | 79 s | 74 s | 104 s | 89 s |
+| mdac_coupling | 52 s | 60 s | 46 s | 68 s | 47 s |
+| comparator | 40 s | 43 s | 41 s | 38 s | 38 s |
+| sha_loop, mdac_loop | 23 s, 21 s | 25 s, 23 s | 27 s, 23 s | 32 s, 22 s | 6 s, 5 s |
+| clkgen | 16 s | 16 s | 14 s | 14 s | 13 s |
+| offset, each of 30 seeds | 7 to 14 s | | | | |
+| conv_offset, each of 3 seeds (offset deck, then converter) | 89 to 95 s | | | | |
+| power | 221 s | | | | |
+| sha_ota, mdac_ota, mdac_ratio, bias_start, refsel | 1 to 3 s each | | | | |
+| logic_tb, logic_reset, logic_flow (no corners) | 7 s, under 1 s, 172 s | | | | |
 
-The faults took 387 s (the shield gap reruns mdac_coupling at five corners, 37 to 134 s each). conv holds 4,552 s of the sum and over_range 2,153 s.
+The faults took 333 s (the shield gap reruns mdac_coupling at five corners, 37 to 77 s each). conv holds 5,086 s of the sum and over_range 2,083 s, and these two hold the miss: in the clone of db1b33d they took 4,552 and 2,153 s.
 
 What was cut, with nothing dropped and every bench at reltol = 1e-4:
 - The first conversion after reset is flagged, so conv holds RST_N low for half a period and ends 18 periods in, just after it reads the first code, in place of 32 periods.
@@ -134,7 +134,7 @@ What was cut, with nothing dropped and every bench at reltol = 1e-4:
 - over_range starts its sequence at time 0, power ends two conversions after the first VALID, mdac_settle holds its last p1 for 1 us (20 time constants at ss_cold) with a 5 ns maximum step, and offset and mdac_coupling end where their figures are read.
 - The transient benches (the converter runs, power, mdac_settle, mdac_coupling and offset) factor their matrix with KLU in place of Sparse 1.3. Beside each other, the converter run at tt and 0.15 V took 88 s against 106 s, with the factor time down from 17.9 to 9.9 s and the same code, and every figure of those benches at tt was unchanged. The loop benches keep Sparse 1.3, because with KLU their .ac gave a loop gain of -153 dB in the hold and storage cases.
 - offset and mdac_coupling take a 5 ns maximum step in place of their 1 ns print step, which halves their time. offset's mean +- 3 sigma moved by 0.3 uV, and the shield-gap fault still reads 0.344 mV.
-- CI runs four simulations at a time (`make test JOBS=4`, the default). On the slower 8-core machine four converter decks side by side took 46 s each and eight took 105 s each, so four finish more runs an hour there. On this machine it costs wall time: the clone of db1b33d took 42.8 minutes, past the specification's aim of 30 minutes on 8 cores, where the clone of 92283e0, with eight at a time and a larger sum, took 31.6 minutes.
+- CI runs four simulations at a time (`make test JOBS=4`, the default). On the slower 8-core machine four converter decks side by side took 46 s each and eight took 105 s each, so four finish more runs an hour there. On this machine it costs wall time: the clones of 171198a and db1b33d took 45.7 and 42.8 minutes, past the specification's aim of 30 minutes on 8 cores, where the clone of 92283e0, with eight at a time and a larger sum, took 31.6 minutes.
 
 Two attempts on the converter run did not help (doc/failures.rst): Gear integration took longer, and a higher iteration limit changed nothing, because the rejected points fail on truncation error. About 700 of each period's 790 points fall in the 50 ns after its two clock edges, where the comparators regenerate and the switches and amplifiers slew.
 
