@@ -112,8 +112,8 @@ CVALID valid 0 20f
 {chr(10).join(f"C{bit} {bit} 0 20f" for bit in BITS)}
 
 * KLU factors the matrix in about half of Sparse 1.3's time, at the same tolerances. bypass
-* reuses a device's last evaluation while its terminals move less than the Newton tolerance
-* (reltol), which took 18% off a converter run and moved its residues by under 5 uV.
+* reuses a device's last evaluation while its terminals move less than the Newton tolerance,
+* which took 18% off a converter run and moved its first residues by under 5 uV.
 .option klu bypass=1
 
 .control
