@@ -137,7 +137,7 @@ def error_budget(parameters, amplitude=AMPLITUDE):
         found, residue = run(vin, trial)
         return fit_out_signal(estimate(found, residue, trial.vref) - vin, vin)
 
-    gain, _ = static_error(parameters)
+    gain = float(static_error(parameters)[0])
     parts = {}
     for name, fields in STATIC.items():
         trial = replace(ideal, **{field: getattr(parameters, field) for field in fields})
