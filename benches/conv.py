@@ -113,7 +113,7 @@ CVALID valid 0 20f
 
 * KLU factors the matrix in about half of Sparse 1.3's time, at the same tolerances. bypass
 * reuses a device's last evaluation while its terminals move less than the Newton tolerance,
-* which took 18% off a converter run and moved its first residues by under 5 uV.
+* which took 18% off a converter run and moved its first residue by up to 9 uV.
 .option klu bypass=1
 
 .control

@@ -51,7 +51,7 @@ For an ideal stage the code is floor(Vin/LSB + 512) with LSB = 2 x VREF / 1024 =
 Offset
 ------
 
-Both amplifiers store their offsets, so what is left is charge injection and the mismatch of the switches and capacitors. The stage's one-pass residue at Vin = 0 with D = 0 is the converter's input-referred offset, because the loop adds the stage's offset with weights 1, 1/2, 1/4 and so on. Over 30 fixed seeds at typical its mean +- 3 sigma lies within -0.188 to +0.181 mV, a mean of -0.004 mV (run: offset). The first drawn core added +0.17 mV to the mean, through clocks that reached one summing node more than the other, which mirroring its halves removed. The whole converter at Vin = 0 on the first three of those seeds reads the same first residue to within 0.002 mV (run: conv_offset), so the stage bench stands for the converter, and its code equals the ideal loop's for an input of that offset on all three seeds.
+Both amplifiers store their offsets, so what is left is charge injection and the mismatch of the switches and capacitors. The stage's one-pass residue at Vin = 0 with D = 0 is the converter's input-referred offset, because the loop adds the stage's offset with weights 1, 1/2, 1/4 and so on. Over 30 fixed seeds at typical its mean +- 3 sigma lies within -0.188 to +0.181 mV, a mean of -0.004 mV (run: offset). The first drawn core added +0.17 mV to the mean, through clocks that reached one summing node more than the other, which mirroring its halves removed. The whole converter at Vin = 0 on the first three of those seeds reads the same first residue to within 0.010 mV (run: conv_offset, whose converter run reuses device evaluations within the Newton tolerance and the offset deck does not), so the stage bench stands for the converter, and its code equals the ideal loop's for an input of that offset on all three seeds.
 
 Design notes
 ------------

@@ -119,7 +119,7 @@ On the first drawn core the offset's mean moved from near 0 to +0.17 mV, and the
 CI run time: 12,100 to 15,100 s of simulation against a budget of 10,000 s, and 9,400 to 10,200 s with KLU
 ----------------------------------------------------------------------------------------------------------
 
-The summed run time of `make test` was about 23,000 s, two thirds of it in the 58 converter runs of 32 periods. The first conversion after reset is now flagged, so conv ends 18 periods in, and it takes a 10 ns maximum step, which on a profile at tt and 0.15 V (`rusage all`) cut the accepted points from 35,611 to 14,190 and the run from 257 s to 117 s with the codes unchanged. The decision-window inputs run back to back, one transient a corner, and over_range, power, mdac_settle, offset and mdac_coupling end where their figures are read. That brought the sum to 12,133 s on the final clean clone, and to 12,600 and 15,117 s on two others on the same machine (tools/run_times.py). Two more attempts on the converter run at tt and 0.15 V, each against the same deck run beside it, did not help. Gear integration in place of the trapezoidal rule took 166 s against 137 s, with 19,281 accepted and 7,410 rejected points against 14,221 and 5,135. An iteration limit of 40 in place of 10 (itl4) changed nothing, because the rejected points are rejected on truncation error and not on convergence. What is left is set by the clock edges: about 700 of a period's points fall in the 50 ns after its two edges, where the comparators regenerate and the switches and amplifiers slew. conv (50 runs of 105 to 194 s on that clone) and over_range (five runs of 622 to 706 s) held the sum. Sixty percent of a converter run went to device evaluation and a fifth to factoring and solving the matrix, so the transient benches now factor with KLU in place of Sparse 1.3: beside each other, the converter run at tt and 0.15 V took 88 s against 106 s with the same code, and every figure of those benches at tt stayed the same. The loop benches keep Sparse 1.3, since KLU gave their .ac a loop gain of -153 dB in the hold and storage cases. offset and mdac_coupling took a 1 ns maximum step from their print step and now take 5 ns, which halves them (offset moved by 0.3 uV, the shield-gap fault reads 0.344 mV either way). CI runs four simulations at a time, since on the slower machine four side by side ran nearly as fast as one alone. The sum is 9,372 s on a clean clone of db1b33d, with conv at 4,552 s and over_range at 2,153 s, and 10,166 s on a clean clone of 171198a with the same benches, with conv at 5,086 s and over_range at 2,083 s (README, CI time). The budget is met on one clone and missed by 166 s on the other, so it stays on signoff/pending: the cuts left leave less margin than the machine's spread between runs.
+The summed run time of `make test` was about 23,000 s, two thirds of it in the 58 converter runs of 32 periods. The first conversion after reset is now flagged, so conv ends 18 periods in, and it takes a 10 ns maximum step, which on a profile at tt and 0.15 V (`rusage all`) cut the accepted points from 35,611 to 14,190 and the run from 257 s to 117 s with the codes unchanged. The decision-window inputs run back to back, one transient a corner, and over_range, power, mdac_settle, offset and mdac_coupling end where their figures are read. That brought the sum to 12,133 s on the final clean clone, and to 12,600 and 15,117 s on two others on the same machine (tools/run_times.py). Two more attempts on the converter run at tt and 0.15 V, each against the same deck run beside it, did not help. Gear integration in place of the trapezoidal rule took 166 s against 137 s, with 19,281 accepted and 7,410 rejected points against 14,221 and 5,135. An iteration limit of 40 in place of 10 (itl4) changed nothing, because the rejected points are rejected on truncation error and not on convergence. What is left is set by the clock edges: about 700 of a period's points fall in the 50 ns after its two edges, where the comparators regenerate and the switches and amplifiers slew. conv (50 runs of 105 to 194 s on that clone) and over_range (five runs of 622 to 706 s) held the sum. Sixty percent of a converter run went to device evaluation and a fifth to factoring and solving the matrix, so the transient benches now factor with KLU in place of Sparse 1.3: beside each other, the converter run at tt and 0.15 V took 88 s against 106 s with the same code, and every figure of those benches at tt stayed the same. The loop benches keep Sparse 1.3, since KLU gave their .ac a loop gain of -153 dB in the hold and storage cases. offset and mdac_coupling took a 1 ns maximum step from their print step and now take 5 ns, which halves them (offset moved by 0.3 uV, the shield-gap fault reads 0.344 mV either way). CI runs four simulations at a time, since on the slower machine four side by side ran nearly as fast as one alone. The sum is 9,372 s on a clean clone of db1b33d, with conv at 4,552 s and over_range at 2,153 s, and 10,166 s on a clean clone of 171198a with the same benches, with conv at 5,086 s and over_range at 2,083 s (README, CI time). The budget was met on one clone and missed by 166 s on the other, since the cuts left less margin than the machine's spread between runs. With one thread, as signoff runs ngspice, device evaluation took 70% of a converter run, so the converter runs and power now take `.option bypass=1`, which keeps a device's last evaluation while its terminal voltages move less than the Newton tolerance. It took 18% off the converter deck at tt with the same code, and a clean clone of 29874a4 added up to 7,172 s in 32.5 minutes, with every code unchanged (README, CI time). On mdac_settle, mdac_coupling and offset, whose figures are a few uV, bypass moved the figures by up to 8 uV, so those decks keep full evaluation.
 
 ota_fc, mdac_core: outp's capacitor crossing faced smp's entry
 --------------------------------------------------------------

@@ -48,7 +48,7 @@ signoff/badc_cyclic10_core.toml checks both drawn cells (DRC, LVS, extraction) w
 
 ## Results
 
-All figures are from one `signoff run signoff/badc_cyclic10.toml` in a clean clone (the CI run of 171198a, CI time below; the clean clone of db1b33d printed the same figures), at the five corners of the specification (tt at 1.8 V and 27 C, ss at 1.7 V and -40 and 85 C, ff at 1.9 V and -40 and 85 C). "Extracted" means that the run simulated the extraction of the drawn MDAC core and OTA (capacitance only), with every other block from its schematic.
+All figures are from one `signoff run signoff/badc_cyclic10.toml` in a clean clone (the CI run of 29874a4, CI time below; the clean clones of 171198a and db1b33d, before the converter runs took bypass, printed the same codes and figures but for the converter-offset gap and the power's sixth digit), at the five corners of the specification (tt at 1.8 V and 27 C, ss at 1.7 V and -40 and 85 C, ff at 1.9 V and -40 and 85 C). "Extracted" means that the run simulated the extraction of the drawn MDAC core and OTA (capacitance only), with every other block from its schematic.
 
 | Figure | Limit | Typical | Worst corner | Source | Run |
 |---|---|---|---|---|---|
@@ -91,7 +91,7 @@ The project adds rows of its own for the parts that the specification's rows res
 | Code after a conversion at +-0.8 V, at the other end of the range | <= 2 LSB | 0 LSB | 0 LSB | extracted core | over_range |
 | Codes at +-0.6 and +-0.8 V against 1023 and 0 | <= 2 LSB | 0 LSB | 0 LSB | extracted core | over_range |
 | Over-range codes on the wrong half of the range | 0 | 0 | 0 | extracted core | over_range |
-| Converter's first residue at Vin = 0 against the offset bench's vos_mv, same seed, 3 seeds | <= 0.1 mV | 0.002 mV, worst of 3 | (tt only) | extracted core | conv_offset |
+| Converter's first residue at Vin = 0 against the offset bench's vos_mv, same seed, 3 seeds | <= 0.1 mV | 0.010 mV, worst of 3 | (tt only) | extracted core | conv_offset |
 | Converter's code at Vin = 0 against the ideal loop fed vos_mv, 3 seeds | <= 1 LSB | 0 LSB | (tt only) | extracted core | conv_offset |
 | First code after the supply ramp and reset, 0.15 V, against the ideal loop | <= 2 LSB | 0 LSB (665, VALID at 17.28 us) | (tt only) | extracted core | power |
 
@@ -107,25 +107,27 @@ The first conversion after RST_N rises is flagged, so a conversion after wake-up
 
 CI's budget is its run time, the sum of every simulation's own time, because machines differ in how well parallel ngspice runs share the cores: on one 8-core machine eight converter runs side by side each ran 2.3 to 3.5 times slower than one alone. The budget is 10,000 s without the behavioural model. `make test` prints each run's time and their sum (tools/run_times.py, from the run folders signoff leaves).
 
-On a clean clone of 171198a with 8 cores and an empty HOME, .ci/run passed in 45.7 minutes (2,742 s) and the runs added up to 10,166 s in signoff/badc_cyclic10.toml and 17 s in signoff/badc_cyclic10_core.toml, 166 s over the budget of 10,000 s, against about 23,000 s before the cuts below and 12,133 s on the clean clone of 92283e0, before KLU. A clean clone of db1b33d, whose benches, cells and layout are those of 171198a, printed the same figures and added up to 9,372 s in 42.8 minutes, so the same benches land either side of the budget, and the miss stands on signoff/pending. The sum moves with how the machine shares its cores: the same converter run at tt and 0.15 V took 68 to 78 s in one clone and 91 to 98 s in the other, and before KLU three clean clones of nearly the same benches on this machine added up to 12,133, 12,600 and 15,117 s. A clean-clone run with the converter-offset row's figure at 0.002 mV stopped there, because signoff refused it as a likely unit slip (doc/failures.rst), and the row now names its figure as printed in mV. Each bench's time for one run in the clone of 171198a (tools/run_times.py):
+On a clean clone of 29874a4 with 8 cores and an empty HOME, .ci/run passed in 32.5 minutes (1,951 s) and the runs added up to 7,172 s in signoff/badc_cyclic10.toml and 16 s in signoff/badc_cyclic10_core.toml, against the budget of 10,000 s. Each bench's time for one run (tools/run_times.py):
 
 | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| conv, each of 10 inputs | 91 to 98 s | 93 to 134 s | 85 to 123 s | 91 to 134 s | 79 to 100 s |
-| decision_window (four inputs back to back) | | 261 s | | | 242 s |
-| over_range (six conversions and a held residue) | 413 s | 445 s | 415 s | 438 s | 372 s |
-| mdac_settle (eight cases) | 78 s | 79 s | 74 s | 104 s | 89 s |
-| mdac_coupling | 52 s | 60 s | 46 s | 68 s | 47 s |
-| comparator | 40 s | 43 s | 41 s | 38 s | 38 s |
-| sha_loop, mdac_loop | 23 s, 21 s | 25 s, 23 s | 27 s, 23 s | 32 s, 22 s | 6 s, 5 s |
-| clkgen | 16 s | 16 s | 14 s | 14 s | 13 s |
-| offset, each of 30 seeds | 7 to 14 s | | | | |
-| conv_offset, each of 3 seeds (offset deck, then converter) | 89 to 95 s | | | | |
-| power | 221 s | | | | |
+| conv, each of 10 inputs | 62 to 72 s | 63 to 75 s | 56 to 63 s | 65 to 87 s | 59 to 85 s |
+| decision_window (four inputs back to back) | | 205 s | | | 184 s |
+| over_range (six conversions and a held residue) | 299 s | 305 s | 278 s | 309 s | 276 s |
+| mdac_settle (eight cases) | 69 s | 69 s | 64 s | 87 s | 58 s |
+| mdac_coupling | 24 s | 35 s | 25 s | 35 s | 25 s |
+| comparator | 35 s | 37 s | 33 s | 38 s | 34 s |
+| sha_loop, mdac_loop | 21 s, 17 s | 24 s, 19 s | 23 s, 18 s | 24 s, 20 s | 5 s, 4 s |
+| clkgen | 12 s | 11 s | 11 s | 11 s | 11 s |
+| offset, each of 30 seeds | 6 to 7 s | | | | |
+| conv_offset, each of 3 seeds (offset deck, then converter) | 67 to 76 s | | | | |
+| power | 156 s | | | | |
 | sha_ota, mdac_ota, mdac_ratio, bias_start, refsel | 1 to 3 s each | | | | |
-| logic_tb, logic_reset, logic_flow (no corners) | 7 s, under 1 s, 172 s | | | | |
+| logic_tb, logic_reset, logic_flow (no corners) | 5 s, under 1 s, 157 s | | | | |
 
-The faults took 333 s (the shield gap reruns mdac_coupling at five corners, 37 to 77 s each). conv holds 5,086 s of the sum and over_range 2,083 s, and these two hold the miss: in the clone of db1b33d they took 4,552 and 2,153 s.
+The faults took 250 s (the shield gap reruns mdac_coupling at five corners, 23 to 72 s each). conv holds 3,384 s of the sum and over_range 1,467 s.
+
+The sum moves with how busy the machine is. The benches that did not change between 171198a and 29874a4 (mdac_settle, mdac_coupling, offset, comparator) took 11 to 47% less time in the later clone, so part of the drop from 10,166 s on 171198a and 9,372 s on db1b33d is the machine. The converter runs, which took bypass, dropped by 33% (conv 5,086 s against 3,384 s).
 
 What was cut, with nothing dropped and every bench at reltol = 1e-4:
 - The first conversion after reset is flagged, so conv holds RST_N low for half a period and ends 18 periods in, just after it reads the first code, in place of 32 periods.
@@ -134,7 +136,8 @@ What was cut, with nothing dropped and every bench at reltol = 1e-4:
 - over_range starts its sequence at time 0, power ends two conversions after the first VALID, mdac_settle holds its last p1 for 1 us (20 time constants at ss_cold) with a 5 ns maximum step, and offset and mdac_coupling end where their figures are read.
 - The transient benches (the converter runs, power, mdac_settle, mdac_coupling and offset) factor their matrix with KLU in place of Sparse 1.3. Beside each other, the converter run at tt and 0.15 V took 88 s against 106 s, with the factor time down from 17.9 to 9.9 s and the same code, and every figure of those benches at tt was unchanged. The loop benches keep Sparse 1.3, because with KLU their .ac gave a loop gain of -153 dB in the hold and storage cases.
 - offset and mdac_coupling take a 5 ns maximum step in place of their 1 ns print step, which halves their time. offset's mean +- 3 sigma moved by 0.3 uV, and the shield-gap fault still reads 0.344 mV.
-- CI runs four simulations at a time (`make test JOBS=4`, the default). On the slower 8-core machine four converter decks side by side took 46 s each and eight took 105 s each, so four finish more runs an hour there. On this machine it costs wall time: the clones of 171198a and db1b33d took 45.7 and 42.8 minutes, past the specification's aim of 30 minutes on 8 cores, where the clone of 92283e0, with eight at a time and a larger sum, took 31.6 minutes.
+- The converter runs (conv, conv_offset, decision_window, over_range) and power take `.option bypass=1`, so a device keeps its last evaluation while its terminal voltages move less than the Newton tolerance. With one thread, as signoff runs ngspice, 70% of a converter run went to device evaluation. Beside each other, the converter deck at tt and 0.05 V took 68 s against 83 s, with 14,073 accepted points against 14,101, the same code, and the stage's first five residues within 4.2 uV of the run without bypass (each later pass doubles that difference). Every code and figure of the clean-clone run stayed the same but two: the converter-offset gap, which compares the converter's first residue with the offset deck's, went from 0.002 to 0.010 mV at worst, and the power from 0.255649 to 0.255655 mW. mdac_settle, mdac_coupling and offset keep full evaluation, because their figures are a few uV and bypass moved them by up to 8 uV (mdac_settle at tt read 0.027 mV against 0.020 mV).
+- CI runs four simulations at a time (`make test JOBS=4`, the default). On the slower 8-core machine four converter decks side by side took 46 s each and eight took 105 s each, so four finish more runs an hour there. On this machine it costs wall time: the clone of 29874a4 took 32.5 minutes, past the specification's aim of 30 minutes on 8 cores.
 
 Two attempts on the converter run did not help (doc/failures.rst): Gear integration took longer, and a higher iteration limit changed nothing, because the rejected points fail on truncation error. About 700 of each period's 790 points fall in the 50 ns after its two clock edges, where the comparators regenerate and the switches and amplifiers slew.
 
