@@ -10,6 +10,7 @@ Converter power from a supply ramp, averaged over two conversions after the firs
 .param vin=0.15
 .param release={1u + period}
 .csparam vin={vin}
+.csparam release={release}
 
 * supply ramp
 VDD vdd 0 pwl(0 0 1u {vdd})
@@ -59,6 +60,8 @@ let from_refs = -(v(refp_s) * i(VREFP) + v(refn_s) * i(VREFN) + v(cm_s) * i(VCM)
 meas tran ptotal avg total from=$&tvalid to=$&tend
 meas tran pvdd avg from_vdd from=$&tvalid to=$&tend
 meas tran prefs avg from_refs from=$&tvalid to=$&tend
+* energy of the first conversion after wake-up, from RST_N rising to the first VALID
+meas tran wake_energy integ total from=$&release to=$&tvalid
 let treadout = tvalid + 400n
 let code = 0
 let bit = 1
@@ -75,6 +78,8 @@ let valid_us = tvalid * 1e6
 let power_mw = ptotal * 1e3
 let vdd_mw = pvdd * 1e3
 let refs_uw = prefs * 1e6
+let wake_energy_nj = wake_energy * 1e9
+let wake_us = (tvalid - release) * 1e6
 echo "supply_start_ua = $&supply_start_ua"
 echo "supply_ramp_v = $&supply_ramp_v"
 echo "valid_us = $&valid_us"
@@ -83,5 +88,7 @@ echo "first_code = $&code"
 echo "vdd_mw = $&vdd_mw"
 echo "refs_uw = $&refs_uw"
 echo "power_mw = $&power_mw"
+echo "wake_us = $&wake_us"
+echo "wake_energy_nj = $&wake_energy_nj"
 .endc
 .end
