@@ -85,6 +85,8 @@ foreach x 0.127 -0.127 0.123 -0.123 0.25 -0.25 0.5 -0.5
   reset
   tran 1n $stop_time 0 5n
   let resd = v(resp) - v(resn)
+  * each case's residue for the datasheet's settling plot
+  wrdata settle_$x resd v(p1)
   meas tran supply_start find i(VDD) at=20n
   meas tran tp1 when v(p1)=0.9 rise=3
   let t150 = tp1 + 150n
