@@ -43,7 +43,7 @@ def extract(corner):
         "feedback_factor": "model_ratio: C_fb over the summing node's whole capacitance in p1",
         "slew_rate": ("model_settle: x at +VREF and -VREF with D of +1 and -1, the slower case's tail fitted as "
                       "slewing then one pole" + ("" if settling["delay"] > 0 else
-                                                 ", no slewing seen, so the least rate that shows none (step over tau)")),
+                                                 ", no slewing seen, so the loop takes none")),
         "tau": "model_settle: errors at 150 and 250 ns after p1 starts, against the end of a 1 us p1",
         "amplify_time": "model_settle: p1 rising to p1e falling, where the SHA's sample ends",
         "threshold_high": "model_ladder tap plus model_comparators bisection of the upper comparator",
@@ -89,7 +89,9 @@ def print_parameters(parameters, found):
     for key in decks.OTA_LEVELS:
         print_figure(f"ota_gain_db_{key}", found["ota"][f"gain_db_{key}"])
     print_figure("ota_bias_ua", found["ota"]["bias_ua"])
-    print_figure("slew_rate_v_per_us", parameters.slew_rate * 1e-6)
+    if parameters.slew_rate < float("inf"):
+        print_figure("slew_rate_v_per_us", parameters.slew_rate * 1e-6)
+    print_figure("slew_rate_bound_v_per_us", found["settling"]["slew_rate_bound"] * 1e-6)
     print_figure("tau_ns", parameters.tau * 1e9)
     print_figure("slew_ns", found["settling"]["delay"] * 1e9)
     print_figure("settle_error_mv", found["settling"]["error_350"] * 1000)

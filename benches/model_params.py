@@ -394,12 +394,18 @@ def sha_gain(corner):
     return found, seconds
 
 
+def tail_tau(e1, e2, t1, t2):
+    if not (e1 > e2 > 0):
+        raise ValueError(f"errors {e1} and {e2} do not fall towards the end value")
+    return (t2 - t1) / math.log(e1 / e2)
+
+
 def exponential_start_delay(e0, e1, e2, t1, t2):
     """tau from two errors on the tail, and the delay by which an exponential through them starts
     after the step (the settling bench's slewing time, never below zero)."""
-    if not (e0 > e1 > e2 > 0):
-        raise ValueError(f"errors {e0}, {e1}, {e2} do not fall towards the end value")
-    tau = (t2 - t1) / math.log(e1 / e2)
+    if not e0 > e1:
+        raise ValueError(f"error {e1} at {t1} s is not below the step's {e0}")
+    tau = tail_tau(e1, e2, t1, t2)
     return tau, max(t1 - tau * math.log(e0 / e1), 0.0)
 
 
@@ -424,10 +430,20 @@ def slew_rate_from(step, tau, delay):
 
 
 def settling_parameters(case, t1=150e-9, t2=250e-9):
+    """Slewing then one pole from one case's residue. A tail that has passed the end value by t1
+    (an overshoot, seen on small steps) moved faster than any slewing, so it counts as none."""
     step = abs(case["vstart"] - case["vend"])
-    errors = [abs(case[name] - case["vend"]) for name in ("vstart", "v150", "v250")]
-    tau, delay = exponential_start_delay(*errors, t1, t2)
-    return {"tau": tau, "delay": delay, "slew_rate": slew_rate_from(step, tau, delay), "step": step,
+    e0, e1, e2 = (case[name] - case["vend"] for name in ("vstart", "v150", "v250"))
+    if e1 * e2 <= 0:
+        raise ValueError(f"errors {e1} and {e2} at {t1} and {t2} s are not one decaying tail")
+    if e0 * e1 > 0:
+        tau, delay = exponential_start_delay(abs(e0), abs(e1), abs(e2), t1, t2)
+    else:
+        tau, delay = tail_tau(abs(e1), abs(e2), t1, t2), 0.0
+    # With no slewing seen, any rate above step / tau fits, and the loop takes none at all, since a
+    # bound from a small step would slew the larger ones that were never seen to slew.
+    rate = slew_rate_from(step, tau, delay) if delay > 0 else math.inf
+    return {"tau": tau, "delay": delay, "slew_rate": rate, "slew_rate_bound": step / tau, "step": step,
             "amplify_time": case["amplify_ns"] * 1e-9, "error_350": case["v350"] - case["vend"]}
 
 

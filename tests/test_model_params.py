@@ -124,6 +124,24 @@ def test_settling_parameters_from_a_case():
     assert found["step"] == pytest.approx(0.5)
 
 
+def test_overshoot_counts_as_no_slewing():
+    tau = 35e-9
+    case = {"vstart": 1.5e-3, "vend": 0.1, "amplify_ns": 440.0, "v350": 0.1}
+    for name, t in (("v150", 150e-9), ("v250", 250e-9)):
+        case[name] = 0.1 + 6e-4 * math.exp(-(t - 150e-9) / tau)
+    found = settling_parameters(case)
+    assert found["tau"] == pytest.approx(tau, rel=1e-9)
+    assert found["delay"] == 0.0
+    assert found["slew_rate"] == math.inf
+    assert found["slew_rate_bound"] == pytest.approx(found["step"] / tau)
+
+
+def test_ringing_tail_raises():
+    case = {"vstart": 0.0, "vend": 0.5, "v150": 0.501, "v250": 0.4995, "v350": 0.5, "amplify_ns": 440.0}
+    with pytest.raises(ValueError):
+        settling_parameters(case)
+
+
 def test_rising_error_raises():
     with pytest.raises(ValueError):
         exponential_start_delay(0.5, 1e-3, 2e-3, 150e-9, 250e-9)
