@@ -316,7 +316,7 @@ alterparam dl = {dl}
 reset
 tran 1n {stop:.6e} 0 5n
 meas tran supply_start find i(VDD) at=20n
-meas tran sample_start when v(p1)=0.9 rise=2
+meas tran sample_start when v(p1)=0.9 rise={sample}
 meas tran sample_end when v(p1e)=0.9 fall=1 td=$&sample_start
 meas tran hold_end when v(p2e)=0.9 fall=1 td=$&sample_end
 meas tran xp_held find v(xp) at=$&hold_end
@@ -331,7 +331,7 @@ print {tag}_supply_start_ua {tag}_amplify_ns {tag}_xp_held {tag}_xn_held
 
 SETTLE_READ = """
 let resd = v(resp) - v(resn)
-meas tran amplify_start when v(p1)=0.9 rise=3
+meas tran amplify_start when v(p1)=0.9 rise={amplify}
 let t150 = amplify_start + 150n
 let t250 = amplify_start + 250n
 let t350 = amplify_start + 350n
@@ -355,18 +355,43 @@ CASE_NAMES = ["supply_start_ua", "amplify_ns", "xp_held", "xn_held"]
 SETTLE_NAMES = ["vstart", "v150", "v250", "v350", "vsample", "vend"]
 
 
-def stage_deck(name, title, corner, cases, stop, settle):
+RESET_PERIODS = 2
+
+
+def stage_sources(reset_periods=RESET_PERIODS):
+    """CLK, reset and samp: reset periods, the p1 in which the SHA samples x, the p2 in which the
+    MDAC samples it, then a p1 held to the end of the run."""
+    points = []
+    for k in range(reset_periods + 1):
+        start = "0" if k == 0 else f"{{{k}*period + tedge}}"
+        points.append(f"{start} {{vdd}} {{{k}*period + period/2}} {{vdd}} "
+                      f"{{{k}*period + period/2 + tedge}} 0 {{{k + 1}*period}} 0")
+    points.append(f"{{{reset_periods + 1}*period + tedge}} {{vdd}}")
+    release = reset_periods - 0.75
+    samp_end = reset_periods + 0.7
+    return "\n".join([
+        "VCLK clk_s 0 pwl(" + "\n+ ".join(points) + ")",
+        "RCLK clk_s clk {rs_clk}",
+        f"VRST rst_s 0 pwl(0 {{vdd}} {{{release}*period}} {{vdd}} {{{release}*period+tedge}} 0)",
+        "RRST rst_s rst {rs_clk}",
+        f"VSAMP samp_s 0 pwl(0 {{vdd}} {{{samp_end}*period}} {{vdd}} {{{samp_end}*period+tedge}} 0)",
+        "RSAMP samp_s samp {rs_clk}",
+    ])
+
+
+def stage_deck(name, title, corner, cases, stop, settle, reset_periods=RESET_PERIODS):
     """One transient a case; cases are x values, each with its ideal decision."""
     control = ["", ".control", "set num_threads=1", "set numdgt=10", "save v(resp) v(resn) v(xp) v(xn) v(p1) v(p1e) v(p2e) i(VDD)"]
     for index, x in enumerate(cases):
         dh, dl = decision(x)
         tag = f"case{index}"
-        control.append(STAGE_CASE.format(x=x, dh=dh, dl=dl, stop=stop, tag=tag))
+        control.append(STAGE_CASE.format(x=x, dh=dh, dl=dl, stop=stop, tag=tag, sample=reset_periods))
         if settle:
-            control.append(SETTLE_READ.format(tag=tag, end=stop - 10e-9))
+            control.append(SETTLE_READ.format(tag=tag, end=stop - 10e-9, amplify=reset_periods + 1))
         control.append("destroy all")
     control.append(".endc")
-    body = f".param period={corner.period:.9e}\n" + (ROOT / "benches/model_stage.inc").read_text() + "\n".join(control)
+    body = "\n".join([f".param period={corner.period:.9e}", (ROOT / "benches/model_stage.inc").read_text(),
+                      "* clock, reset and samp", stage_sources(reset_periods)] + control)
     output, seconds = run(name, deck_text(title, corner, body, ["cells/sha.sp"]), corner)
     names = CASE_NAMES + (SETTLE_NAMES if settle else [])
     cases_read = [read_figures(output, [f"case{index}_{item}" for item in names]) for index in range(len(cases))]
@@ -383,9 +408,14 @@ def sha_gains(x, plus, minus):
     return gain_p, gain_n, (gain_p + gain_n) / 2
 
 
-def sha_gain(corner):
-    stop = 3 * corner.period + 10e-9
-    cases, seconds = stage_deck("model_sha", "model: SHA hold gain", corner, SHA_LEVELS, stop, settle=False)
+def amplify_start(corner, reset_periods=RESET_PERIODS):
+    return (reset_periods + 1) * corner.period
+
+
+def sha_gain(corner, reset_periods=RESET_PERIODS):
+    stop = amplify_start(corner, reset_periods) + 10e-9
+    cases, seconds = stage_deck("model_sha", "model: SHA hold gain", corner, SHA_LEVELS, stop, settle=False,
+                                reset_periods=reset_periods)
     found = {}
     for level, plus, minus in ((0.25, cases[0], cases[1]), (0.5, cases[2], cases[3])):
         key = f"{int(level * 1000):03d}"
@@ -450,20 +480,22 @@ def settling_parameters(case, t1=150e-9, t2=250e-9):
 SETTLE_LEVELS = (0.5, -0.5)
 
 
-def settle(corner, levels=SETTLE_LEVELS):
+def settle(corner, levels=SETTLE_LEVELS, reset_periods=RESET_PERIODS):
     """Full-scale residues (x = +-VREF, D = +-1) settle through the largest step. The slowest case
     (largest tau, then lowest slew rate) stands for the stage."""
-    stop = 3 * corner.period + 1e-6
-    cases, seconds = stage_deck("model_settle", "model: MDAC residue settling", corner, levels, stop, settle=True)
+    stop = amplify_start(corner, reset_periods) + 1e-6
+    cases, seconds = stage_deck("model_settle", "model: MDAC residue settling", corner, levels, stop, settle=True,
+                                reset_periods=reset_periods)
     found = [settling_parameters(case) for case in cases]
     worst = max(found, key=lambda item: (item["tau"], -item["slew_rate"]))
     return {**worst, "cases": found, "supply_start_ua": cases[0]["supply_start_ua"]}, seconds
 
 
-def offset(corner):
+def offset(corner, reset_periods=RESET_PERIODS):
     """Residue at x = 0 with D = 0, read where the SHA's sample of it ends."""
-    stop = 3.6 * corner.period
-    [case], seconds = stage_deck("model_offset", "model: stage offset", corner, [0.0], stop, settle=True)
+    stop = amplify_start(corner, reset_periods) + 0.6 * corner.period
+    [case], seconds = stage_deck("model_offset", "model: stage offset", corner, [0.0], stop, settle=True,
+                                 reset_periods=reset_periods)
     return {"offset": case["vsample"], "supply_start_ua": case["supply_start_ua"]}, seconds
 
 

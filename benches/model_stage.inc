@@ -1,6 +1,5 @@
 * model_stage: SHA and MDAC through real phases, for the model's SHA gain, settling and offset decks
-* Two reset periods, the p1 in which the SHA samples x, the p2 in which the MDAC samples it, then a
-* p1 held for as long as the deck runs. The deck that includes it sets period and alters xin, dh, dl.
+* The deck that includes it drives clk, rst and samp, sets period and alters xin, dh and dl.
 .param xin=0
 .param dh=0
 .param dl=1
@@ -21,16 +20,6 @@ VINP inp_s 0 {vcm + xin/2}
 RINP inp_s vinp {rs_in}
 VINN inn_s 0 {vcm - xin/2}
 RINN inn_s vinn {rs_in}
-
-* clock, reset and samp
-VCLK clk_s 0 pwl(0 {vdd} {period/2} {vdd} {period/2+tedge} 0 {period} 0 {period+tedge} {vdd}
-+ {1.5*period} {vdd} {1.5*period+tedge} 0 {2*period} 0 {2*period+tedge} {vdd}
-+ {2.5*period} {vdd} {2.5*period+tedge} 0 {3*period} 0 {3*period+tedge} {vdd})
-RCLK clk_s clk {rs_clk}
-VRST rst_s 0 pwl(0 {vdd} {1.25*period} {vdd} {1.25*period+tedge} 0)
-RRST rst_s rst {rs_clk}
-VSAMP samp_s 0 pwl(0 {vdd} {2.7*period} {vdd} {2.7*period+tedge} 0)
-RSAMP samp_s samp {rs_clk}
 
 * decisions held as the SR latches would hold them
 VHIP hip 0 {dh*vdd}
