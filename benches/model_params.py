@@ -11,7 +11,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-BOLTZMANN = 1.380649e-23
 
 
 class DeckError(RuntimeError):
@@ -501,8 +500,8 @@ def offset(corner, reset_periods=RESET_PERIODS):
 
 # noise of each phase's network (.noise, integrated over the band that each sampling edge sees)
 
-# Below a tenth of the clock rate the offset storage of every cycle removes the amplifiers' noise,
-# so the integral starts there. 100 GHz is far above every switch and capacitor pole.
+# The integral starts at a tenth of the clock rate, since the offset storage of every cycle
+# removes most of the amplifiers' noise below it. 100 GHz is far above every switch and capacitor pole.
 NOISE_STOP = 100e9
 
 NOISE_CASES = {
