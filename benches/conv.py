@@ -1,14 +1,19 @@
 """Converter run: the transistor converter with its logic at one DC input, against the ideal loop."""
 
+import math
 import os
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches import model_params as decks  # noqa: E402
 from model.ideal import loop_code  # noqa: E402
+from model.loop import convert  # noqa: E402
+from model.parameters import Parameters  # noqa: E402
 
 # RST_N rises half a period in. The synchronizer passes it at the p2 edges at T and 2T, the
 # first sample ends at 4T and its VALID rises 13 periods later, so the run ends at 18T, just
@@ -222,6 +227,35 @@ def run_deck(text, work, name, written):
     return done.stdout
 
 
+def model_parameters(vin, corner):
+    """The model's parameters from the short decks at this corner: the ratio and gain .ac decks,
+    the ladder's operating point and one settling case at the input's own step. The SHA's hold
+    gain, the comparators' offsets and the stage offset come only from the model bench, whose
+    decks take 10 to 40 s each, so here they are ideal."""
+    ratio, _ = decks.ratio(corner)
+    ota, _ = decks.ota_gain(corner)
+    ladder, _ = decks.ladder(corner)
+    try:
+        settling, _ = decks.settle(corner, levels=(vin,), reset_periods=1)
+        [case] = settling["cases"]
+    except ValueError as error:
+        # At +-VREF/2 the first residue is zero, so there is no step to fit and no settling error
+        print(f"model settling: none, the input's own step has no tail to fit ({error})")
+        case = {"slew_rate": math.inf, "tau": 0.0, "amplify_time": Parameters.amplify_time}
+    return Parameters(
+        vref=ladder["vref_mv"] / 1000,
+        charge_gain=ratio["charge_gain"],
+        reference_gain=ratio["reference_gain"],
+        ota_gain=ota["table"],
+        feedback_factor=ratio["feedback_factor"],
+        slew_rate=case["slew_rate"],
+        tau=case["tau"],
+        amplify_time=case["amplify_time"],
+        threshold_high=ladder["tap_mv"] / 1000,
+        threshold_low=-ladder["tap_mv"] / 1000,
+    )
+
+
 def main():
     vin = float(os.environ["SIGNOFF_VIN"])
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -239,6 +273,19 @@ def main():
     print(f"code = {code}")
     print(f"ideal_code = {loop_code(vin)}")
     print(f"code_error_lsb = {code_error(code, vin)}")
+
+    # the model at the same input with this corner's parameters
+    start = time.monotonic()
+    try:
+        parameters = model_parameters(vin, decks.Corner.from_environment())
+    except decks.DeckError as error:
+        sys.exit(f"conv: model half: {error}")
+    model_code = int(convert(vin, parameters))
+    print(f"model_seconds = {time.monotonic() - start:.2f}")
+    for name in ("vref", "charge_gain", "reference_gain", "feedback_factor", "tau", "amplify_time", "threshold_high"):
+        print(f"model_{name} = {getattr(parameters, name):.6g}")
+    print(f"model_code = {model_code}")
+    print(f"model_error_lsb = {abs(model_code - code)}")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,7 @@
 """Model bench: every parameter deck at this corner, then the behavioural loop's SNDR and INL."""
 
+import dataclasses
+import json
 import sys
 from pathlib import Path
 
@@ -10,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches import model_params as decks  # noqa: E402
 from model.parameters import Parameters  # noqa: E402
-from model.spectrum import figures  # noqa: E402
+from model.spectrum import error_budget, figures  # noqa: E402
 
 SEED = 20391
 DESIGN_SWING = 0.6
@@ -135,6 +137,18 @@ def main():
     print_figure("sfdr_db", result["sfdr_db"])
     print_figure("inl_lsb", result["inl_lsb"])
     print_figure("dnl_lsb", result["dnl_lsb"])
+
+    # the static errors and the noise, each referred to the input, against the SNDR
+    budget = error_budget(parameters)
+    for name, value in budget.parts.items():
+        print_figure(f"budget_{name}_uvrms", value * 1e6)
+    print_figure("budget_total_uvrms", budget.total_rms * 1e6)
+    print_figure("budget_sndr_db", budget.sndr_db)
+
+    # for the datasheet's plots, which rerun the model from these parameters and this seed
+    saved = dataclasses.asdict(parameters) | {"seed": SEED}
+    (corner.work / "parameters.json").write_text(json.dumps(saved, indent=1) + "\n")
+
     for name, seconds in times.items():
         print_figure(f"time_{name}_s", seconds)
     print_figure("time_decks_s", sum(times.values()))
