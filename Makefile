@@ -2,11 +2,11 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all test pytest signoff times pending demo crosscorners layout
+.PHONY: all test pytest signoff times pending demo crosscorners layout gmid-tables
 
 RTL := rtl/badc_seq.sv rtl/badc_correct.sv rtl/badc_logic.sv
 
-all: gmid/tables/nfet_01v8.csv build/badc_logic.vvp layout
+all: build/gmid/nfet_01v8.csv build/badc_logic.vvp layout
 
 # the logic as d_cosim runs it inside the transistor converter
 build/badc_logic.vvp: $(RTL)
@@ -17,8 +17,12 @@ build/badc_logic.vvp: $(RTL)
 layout:
 	$(PYTHON) layout/mdac_core.py
 
-gmid/tables/nfet_01v8.csv: gmid/gmid.sp gmid/generate.py
-	$(PYTHON) gmid/generate.py
+# gm/ID tables of both devices, which signoff compares with the committed copy
+build/gmid/nfet_01v8.csv: gmid/gmid.sp gmid/generate.py
+	$(PYTHON) gmid/generate.py build/gmid
+
+gmid-tables:
+	$(PYTHON) gmid/generate.py gmid/tables
 
 test: all pytest signoff times pending
 
@@ -47,3 +51,4 @@ demo: all
 # each block's shortest bench where the ranges cross, outside CI (results in doc/crosscorners.rst)
 crosscorners: all
 	signoff run crosscorners/badc_cyclic10_cross.toml
+

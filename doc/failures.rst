@@ -135,3 +135,8 @@ conv_offset: a figure far under its limit refused as a unit slip
 ----------------------------------------------------------------
 
 With the dummy opposite the ibias diode the kit's mismatch draws moved, and the converter's first residue at Vin = 0 came within 0.002 mV of the offset bench's on all three seeds, against 0.011 mV before. signoff refuses a lone-max figure that far under its limit in a prefixed unit as a likely unit slip, so a clean-clone run of those benches failed the converter-offset row. offset_gap_mv is the difference of residue_mv, the residue in volts times 1000, and vos_mv, which the offset deck prints in mV, so the unit is right. The conv_offset bench now lists it under as_printed, as mdac_settle and mdac_coupling list error_mv.
+
+gmid: gm read at the last point of the sweep
+--------------------------------------------
+
+The first tables at three temperatures gave a gm/ID of 8e5 at 0.3 V. The deck read gm and gds with let after the DC sweep, and an instance parameter that is not saved before the analysis is read once, at the sweep's last point (1.8 V), so every row carried the same gm. Saved, the device's own gm still read 4% above the terminal gm at L = 0.15 um and 1.2 V, because it sits inside the diffusion resistance. The deck now takes gm, gds and Cgg from AC points at the terminals, and gm/ID at 27 C matches the earlier table, which took gm from the slope of the drain current, within 1% down to 5 nA/um.
