@@ -167,7 +167,7 @@ def build(work):
     if verilator is None:
         raise RuntimeError("verilator is not on PATH")
     command = [verilator, "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-               "--top-module", "logic_tb", "-Mdir", str(work / "obj"), "-j", "2",
+               "--top-module", "logic_tb", "-Mdir", str(work / "obj"), "-j", "2", f"-I{ROOT}",
                *[str(ROOT / source) for source in SOURCES]]
     done = subprocess.run(command, capture_output=True, text=True, cwd=work)
     (work / "build.log").write_text(done.stdout + done.stderr)

@@ -4,7 +4,6 @@ module badc_logic (
     input  logic [3:0]  inputs,   // {rst_n, dn, dp, clk}, clk is p2
     output logic [11:0] outputs   // {valid, samp, code[9:0]}
 );
-    logic [3:0] cycle;
     logic [3:0] slot;
     logic signed [1:0] decision;
     logic samp;
@@ -23,7 +22,7 @@ module badc_logic (
 
     badc_seq sequencer (
         .clk(inputs[0]), .rst_n(rst_sync_n), .dp(inputs[1]), .dn(inputs[2]),
-        .cycle(cycle), .slot(slot), .decision(decision), .samp(samp)
+        .slot(slot), .decision(decision), .samp(samp)
     );
 
     badc_correct correction (

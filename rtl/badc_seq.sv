@@ -8,11 +8,12 @@ module badc_seq (
     input  logic       rst_n,
     input  logic       dp,
     input  logic       dn,
-    output logic [3:0] cycle,
     output logic [3:0] slot,
     output logic signed [1:0] decision,
     output logic       samp
 );
+    logic [3:0] cycle;
+
     assign slot     = (cycle == 4'd10) ? 4'd0 : cycle + 4'd1;
     assign decision = (dp && !dn) ? 2'sd1 : (dn && !dp) ? -2'sd1 : 2'sd0;
 

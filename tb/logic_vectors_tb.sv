@@ -3,47 +3,25 @@
 module logic_vectors_tb;
     logic [3:0] inputs;
     logic [11:0] outputs;
-    integer file, status, conversion, k, previous, unstable;
-    integer decisions [0:10];
-    realtime last_change, valid_rise;
-    string path;
+    integer conversions, unstable;
+    realtime last_change;
 
     badc_logic dut (.inputs(inputs), .outputs(outputs));
 
-    // one clock period: p1, then p2, whose rising edge takes the decision held since the last p2
-    task automatic cycle_with(input integer d);
-        inputs[0] = 1'b0; #100;
-        inputs[1] = (d > 0); inputs[2] = (d < 0); #350;
-        inputs[0] = 1'b1; #459;
-    endtask
+    `include "tb/decision_streams.svh"
 
     initial begin
-        if (!$value$plusargs("vectors=%s", path)) $fatal(1, "no +vectors= file");
-        file = $fopen(path, "r");
-        if (file == 0) $fatal(1, "cannot open %s", path);
         unstable = 0;
         last_change = 0;
-        inputs = 4'b0000; #1818;
+        inputs = 4'b0000;
+        #(2 * PERIOD);
         inputs[3] = 1'b1;
+
         // two edges through the reset synchronizer, then slot 10
         cycle_with(0);
         cycle_with(0);
         cycle_with(0);
-        conversion = 0;
-        previous = 0;
-        while (!$feof(file)) begin
-            status = $fscanf(file, "%d %d %d %d %d %d %d %d %d %d %d\n", decisions[0], decisions[1], decisions[2],
-                             decisions[3], decisions[4], decisions[5], decisions[6], decisions[7], decisions[8],
-                             decisions[9], decisions[10]);
-            if (status != 11) $fatal(1, "garbled vector line after conversion %0d", conversion);
-            // D1 is taken at slot 1, D11 at slot 0 of the next conversion
-            cycle_with(previous);
-            for (k = 0; k < 10; k = k + 1) cycle_with(decisions[k]);
-            previous = decisions[10];
-            conversion = conversion + 1;
-        end
-        cycle_with(previous);
-        for (k = 0; k < 8; k = k + 1) cycle_with(0);
+        play_streams(8, conversions);
         $display("unstable = %0d", unstable);
         $finish;
     end
