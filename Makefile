@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all test pytest signoff times pending demo crosscorners layout gmid-tables
+.PHONY: all test pytest signoff times pending demo crosscorners layout gmid-tables spectrum
 
 RTL := rtl/badc_seq.sv rtl/badc_correct.sv rtl/badc_logic.sv
 
@@ -52,3 +52,9 @@ demo: all
 crosscorners: all
 	signoff run crosscorners/badc_cyclic10_cross.toml
 
+# A 64-point coherent sine through the transistor converter at tt and at SPECTRUM_CORNER, outside
+# CI. Codes and logs go to build/spectrum/. SPECTRUM_SAMPLES=4 SPECTRUM_RUNS=2 gives a short run.
+SPECTRUM_CORNER ?= ss_cold
+spectrum: all
+	signoff sim spectrum/badc_cyclic10_spectrum.toml spectrum --corner tt --out build/spectrum/tt
+	signoff sim spectrum/badc_cyclic10_spectrum.toml spectrum --corner $(SPECTRUM_CORNER) --out build/spectrum/$(SPECTRUM_CORNER)

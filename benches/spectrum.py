@@ -1,0 +1,156 @@
+"""Coherent sine through the transistor converter: SNDR, SFDR and ENOB of its codes and of the ideal loop."""
+
+import math
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches.conv import (CONVERSION, FIRST_SAMPLE, deck, input_sources, read_outputs, run_deck,  # noqa: E402
+                          sequence_codes, sequence_periods)
+from model.ideal import VREF, loop_code  # noqa: E402
+
+SAMPLES = 64
+RUNS = 4
+MOST_RUNS = 4
+AMPLITUDE_DBFS = -0.5
+# Half a phase step keeps every sample off zero, which is a code edge.
+START_PHASE = math.pi / SAMPLES
+
+
+def cycles(samples):
+    """Input cycles in the record: samples / 2 - 1, odd and so prime to a power of two."""
+    if samples < 4 or samples & (samples - 1):
+        raise ValueError(f"a coherent record needs a power of two of at least 4 samples, not {samples}")
+    return samples // 2 - 1
+
+
+def amplitude():
+    """Peak differential input, VREF being full scale."""
+    return VREF * 10 ** (AMPLITUDE_DBFS / 20)
+
+
+def sample_values(samples):
+    """The differential input at each sample instant."""
+    return [amplitude() * math.sin(2 * math.pi * cycles(samples) * n / samples + START_PHASE)
+            for n in range(samples)]
+
+
+def split(samples, runs):
+    """(first sample, count) of each run, in order and as even as the count allows."""
+    if not 1 <= runs <= min(samples, MOST_RUNS):
+        raise ValueError(f"{runs} runs for {samples} samples; at most {MOST_RUNS} run side by side")
+    bounds = [round(k * samples / runs) for k in range(runs + 1)]
+    return [(first, last - first) for first, last in zip(bounds, bounds[1:])]
+
+
+def input_frequency(samples, period):
+    return cycles(samples) / (samples * CONVERSION * period)
+
+
+def source_phase(first, samples):
+    """Phase of the run's sine at time 0 (rad), so that its first sample, FIRST_SAMPLE periods in,
+    is sample `first` of the record."""
+    advance = 2 * math.pi * cycles(samples) * first / samples
+    lead = 2 * math.pi * cycles(samples) * FIRST_SAMPLE / (samples * CONVERSION)
+    return (START_PHASE + advance - lead) % (2 * math.pi)
+
+
+def sine_sources(frequency, phase):
+    """VINP and VINN about vcm, each half of the differential sine."""
+    degrees = math.degrees(phase)
+    half = amplitude() / 2
+    return (f"VINP inp 0 sin({{vcm}} {half:.9g} {frequency:.9g} 0 0 {degrees:.9g})\n"
+            f"VINN inn 0 sin({{vcm}} {-half:.9g} {frequency:.9g} 0 0 {degrees:.9g})")
+
+
+def run_text(first, count, samples, header, netlist, period):
+    """conv.py's converter deck for `count` conversions back to back, its DC input replaced by the sine."""
+    text = deck(0.0, header, netlist, ROOT, period, periods=sequence_periods(count))
+    dc = input_sources(0.0)
+    if text.count(dc) != 1:
+        raise ValueError("the converter deck no longer holds the DC input sources that the sine replaces")
+    text = text.replace(dc, sine_sources(input_frequency(samples, period), source_phase(first, samples)))
+    _, rest = text.split("\n", 1)
+    return f"badc_cyclic10 sine run, samples {first} to {first + count - 1} of {samples}\n{rest}"
+
+
+def figures(codes, samples):
+    """SNDR (dB), SFDR (dB) and ENOB of a coherent record, from its bins up to Nyquist, DC left out."""
+    if len(codes) != samples:
+        raise ValueError(f"{len(codes)} codes for a record of {samples}")
+    values = numpy.asarray(codes, dtype=float)
+    power = numpy.abs(numpy.fft.rfft(values - values.mean())) ** 2
+    signal = cycles(samples)
+    others = numpy.delete(power[1:], signal - 1)
+    if power[signal] <= 0:
+        raise ValueError("the record holds no signal at the input bin")
+    if others.sum() <= 0:
+        return math.inf, math.inf, math.inf
+    sndr = 10 * math.log10(power[signal] / others.sum())
+    sfdr = 10 * math.log10(power[signal] / others.max())
+    return sndr, sfdr, (sndr - 1.76) / 6.02
+
+
+def run_one(first, count, samples, work, header, netlist, period, vdd):
+    """One run of back-to-back conversions in its own folder: its codes and the run time of one
+    simulated clock period (s)."""
+    folder = work / f"run{first}"
+    folder.mkdir(exist_ok=True)
+    text = run_text(first, count, samples, header, netlist, period).replace("{dir}", str(folder))
+    start = time.monotonic()
+    run_deck(text, folder, "spectrum", ["outputs.txt"])
+    seconds = time.monotonic() - start
+    found = sequence_codes(read_outputs(folder / "outputs.txt"), vdd, period, count)
+    return [code for _, code in found], seconds / sequence_periods(count)
+
+
+def write_codes(path, inputs, codes, ideal):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lines = ["sample,vin_v,code,ideal_code"]
+    lines += [f"{n},{vin:.6f},{code},{reference}" for n, (vin, code, reference) in enumerate(zip(inputs, codes, ideal))]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def main():
+    samples = int(os.environ.get("SPECTRUM_SAMPLES", SAMPLES))
+    runs = int(os.environ.get("SPECTRUM_RUNS", RUNS))
+    corner = os.environ["SIGNOFF_CORNER"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    period = 1 / float(os.environ["SIGNOFF_FCLK"])
+    work = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+
+    parts = split(samples, runs)
+    with ThreadPoolExecutor(max_workers=len(parts)) as pool:
+        jobs = [pool.submit(run_one, first, count, samples, work, header, netlist, period, vdd)
+                for first, count in parts]
+        results = [job.result() for job in jobs]
+    codes = [code for run_codes, _ in results for code in run_codes]
+    slowest = max(seconds for _, seconds in results)
+    longest = max(count for _, count in parts)
+
+    inputs = sample_values(samples)
+    ideal = [loop_code(vin) for vin in inputs]
+    write_codes(ROOT / "build" / "spectrum" / f"codes_{corner}.csv", inputs, codes, ideal)
+
+    print(f"samples = {samples}")
+    print(f"runs = {len(parts)}")
+    for name, record in (("", codes), ("ideal_", ideal)):
+        sndr, sfdr, enob = figures(record, samples)
+        print(f"{name}sndr_db = {sndr:.2f}")
+        print(f"{name}sfdr_db = {sfdr:.2f}")
+        print(f"{name}enob = {enob:.2f}")
+    print(f"code_difference_max = {max(abs(code - reference) for code, reference in zip(codes, ideal))}")
+    print(f"conversion_s = {slowest * CONVERSION:.1f}")
+    print(f"run_minutes = {slowest * sequence_periods(longest) / 60:.1f}")
+
+
+if __name__ == "__main__":
+    main()
