@@ -52,9 +52,10 @@ demo: all
 crosscorners: all
 	signoff run crosscorners/badc_cyclic10_cross.toml
 
-# A 64-point coherent sine through the transistor converter at tt and at SPECTRUM_CORNER, outside
-# CI. Codes and logs go to build/spectrum/. SPECTRUM_SAMPLES=4 SPECTRUM_RUNS=2 gives a short run.
-SPECTRUM_CORNER ?= ss_cold
+# A 64-point coherent sine through the transistor converter at tt and at SPECTRUM_CORNER, the
+# model's worst corner, outside CI. Codes and logs go to build/spectrum/. SPECTRUM_SAMPLES=8
+# SPECTRUM_RUNS=2 gives a short run.
+SPECTRUM_CORNER ?= ff_hot
 spectrum: all
 	signoff sim spectrum/badc_cyclic10_spectrum.toml spectrum --corner tt --out build/spectrum/tt
 	signoff sim spectrum/badc_cyclic10_spectrum.toml spectrum --corner $(SPECTRUM_CORNER) --out build/spectrum/$(SPECTRUM_CORNER)

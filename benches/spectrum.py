@@ -1,4 +1,5 @@
-"""Coherent sine through the transistor converter: SNDR, SFDR and ENOB of its codes and of the ideal loop."""
+"""Coherent sine through the transistor converter: SNDR, SFDR and ENOB of its codes, of the
+behavioural model with this corner's parameters and of the ideal loop, on the same samples."""
 
 import math
 import os
@@ -14,7 +15,11 @@ sys.path.insert(0, str(ROOT))
 
 from benches.conv import (CONVERSION, FIRST_SAMPLE, deck, input_sources, read_outputs, run_deck,  # noqa: E402
                           sequence_codes, sequence_periods)
+from benches import model_params as decks  # noqa: E402
+from benches.model import SEED, extract  # noqa: E402
 from model.ideal import VREF, loop_code  # noqa: E402
+from model.loop import convert  # noqa: E402
+from model.spectrum import bin_powers  # noqa: E402
 
 SAMPLES = 64
 RUNS = 4
@@ -82,19 +87,19 @@ def run_text(first, count, samples, header, netlist, period):
 
 
 def figures(codes, samples):
-    """SNDR (dB), SFDR (dB) and ENOB of a coherent record, from its bins up to Nyquist, DC left out."""
+    """SNDR (dB), SFDR (dB) and ENOB of a coherent record, from its one-sided bins up to Nyquist, DC
+    left out, as the model bench reads its record."""
     if len(codes) != samples:
         raise ValueError(f"{len(codes)} codes for a record of {samples}")
-    values = numpy.asarray(codes, dtype=float)
-    power = numpy.abs(numpy.fft.rfft(values - values.mean())) ** 2
+    power = bin_powers(codes)
     signal = cycles(samples)
-    others = numpy.delete(power[1:], signal - 1)
-    if power[signal] <= 0:
+    others = numpy.delete(power, signal - 1)
+    if power[signal - 1] <= 0:
         raise ValueError("the record holds no signal at the input bin")
     if others.sum() <= 0:
         return math.inf, math.inf, math.inf
-    sndr = 10 * math.log10(power[signal] / others.sum())
-    sfdr = 10 * math.log10(power[signal] / others.max())
+    sndr = 10 * math.log10(power[signal - 1] / others.sum())
+    sfdr = 10 * math.log10(power[signal - 1] / others.max())
     return sndr, sfdr, (sndr - 1.76) / 6.02
 
 
@@ -111,10 +116,11 @@ def run_one(first, count, samples, work, header, netlist, period, vdd):
     return [code for _, code in found], seconds / sequence_periods(count)
 
 
-def write_codes(path, inputs, codes, ideal):
+def write_codes(path, inputs, codes, ideal, modelled):
     path.parent.mkdir(parents=True, exist_ok=True)
-    lines = ["sample,vin_v,code,ideal_code"]
-    lines += [f"{n},{vin:.6f},{code},{reference}" for n, (vin, code, reference) in enumerate(zip(inputs, codes, ideal))]
+    lines = ["sample,vin_v,code,ideal_code,model_code"]
+    lines += [f"{n},{vin:.6f},{code},{reference},{model}"
+              for n, (vin, code, reference, model) in enumerate(zip(inputs, codes, ideal, modelled))]
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -138,16 +144,22 @@ def main():
 
     inputs = sample_values(samples)
     ideal = [loop_code(vin) for vin in inputs]
-    write_codes(ROOT / "build" / "spectrum" / f"codes_{corner}.csv", inputs, codes, ideal)
+
+    # the model with this corner's parameters, from its own decks, on the same samples
+    parameters, _, _ = extract(decks.Corner.from_environment())
+    modelled = [int(code) for code in convert(numpy.array(inputs), parameters, numpy.random.default_rng(SEED))]
 
     print(f"samples = {samples}")
     print(f"runs = {len(parts)}")
-    for name, record in (("", codes), ("ideal_", ideal)):
+    write_codes(ROOT / "build" / "spectrum" / f"codes_{corner}.csv", inputs, codes, ideal, modelled)
+
+    for name, record in (("", codes), ("model_", modelled), ("ideal_", ideal)):
         sndr, sfdr, enob = figures(record, samples)
         print(f"{name}sndr_db = {sndr:.2f}")
         print(f"{name}sfdr_db = {sfdr:.2f}")
         print(f"{name}enob = {enob:.2f}")
     print(f"code_difference_max = {max(abs(code - reference) for code, reference in zip(codes, ideal))}")
+    print(f"model_difference_max = {max(abs(code - reference) for code, reference in zip(codes, modelled))}")
     print(f"conversion_s = {slowest * CONVERSION:.1f}")
     print(f"run_minutes = {slowest * sequence_periods(longest) / 60:.1f}")
 

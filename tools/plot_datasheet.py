@@ -126,9 +126,9 @@ def settling(folder):
 def transistor_codes():
     """Codes that `make spectrum` left in build/spectrum, by corner, with their SNDR."""
     found = {}
-    for path in sorted((ROOT / "build" / "spectrum").glob("*/codes.txt")):
-        codes = np.loadtxt(path, dtype=int)
-        found[path.parent.name] = (codes, sndr_db(codes, cycles=31))
+    for path in sorted((ROOT / "build" / "spectrum").glob("codes_*.csv")):
+        codes = np.loadtxt(path, delimiter=",", skiprows=1, usecols=2, dtype=int)
+        found[path.stem.removeprefix("codes_")] = (codes, sndr_db(codes, cycles=31))
     return found
 
 
