@@ -3,7 +3,7 @@ badc_cyclic10 datasheet
 
 badc_cyclic10 converts a differential input of up to +-0.5 V about VCM into a 10-bit code at 100 kS/s, from a 1.1 MHz clock, in SKY130 at 1.8 V (1.7 to 1.9 V, -40 to 85 C). One fully differential 1.5-bit stage is used eleven times a conversion: the SHA samples the input once and then holds each residue, the MDAC doubles it and subtracts D x VREF, and two comparators decide D in {-1, 0, +1} on every pass. The logic adds the eleven decisions into the code with one bit of redundancy, so a comparator may be off by up to VREF/4 without a code error.
 
-The MDAC core and its OTA are drawn, and every figure here comes from a run that simulated their extraction (capacitance only), with the other blocks as schematics with estimated wire loads. The behavioural model is not built yet, so no figure here is from the model.
+The MDAC core and its OTA are drawn, and every transistor figure here comes from a run that simulated their extraction (capacitance only), with the other blocks as schematics with estimated wire loads. The dynamic figures (SNDR, ENOB, INL) come from the behavioural model in model/, whose parameters the model bench measures on the same extraction at each corner in the same run. Each figure names its run, and the results table says which kind it is.
 
 Pins
 ----
@@ -39,6 +39,268 @@ Pins
      - digital out
      - one pulse a conversion, 5 clock periods long
 
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Condition
+   * - Supply
+     - 1.7 to 1.9 V
+   * - Temperature
+     - -40 to 85 C
+   * - Clock
+     - 1.1 MHz (11 periods a conversion, 100 kS/s), edges of 1 ns through 50 ohm
+   * - References
+     - VREFP 1.15 V, VREFN 0.65 V and VCM 0.9 V, each through 100 ohm or less
+   * - Input source
+     - 1 kohm or less in each input
+   * - Process corners simulated
+     - tt at 1.8 V and 27 C; ss at 1.7 V and -40 and 85 C; ff at 1.9 V and -40 and 85 C
+
+Results
+-------
+
+Every figure below is from the clean-clone CI run named in the README, except where a run of its own is named. "Extracted" means transistors with the drawn core's extraction, "model" the behavioural model with the corner's parameters from the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Typical
+     - Worst corner
+     - Kind
+     - Run
+   * - SNDR at fin = 2039/4096 fs, -0.5 dBFS
+     - >= 56 dB
+     - 58.3 dB
+     - 57.5 dB (ff_hot)
+     - model
+     - model
+   * - ENOB
+     -
+     - 9.39
+     - 9.26 (ff_hot)
+     - model
+     - model
+   * - INL, best fit
+     - within 0.5 LSB (stretch)
+     - 0.27 LSB
+     - 0.35 LSB (ss_hot)
+     - model
+     - model
+   * - Input-referred noise (estimate)
+     - 200 uVrms (design target)
+     - 286 uVrms
+     - 339 uVrms (ff_hot)
+     - model, from .noise
+     - model
+   * - Code error on ten DC inputs
+     - <= 2 LSB
+     - 0 LSB
+     - 1 LSB
+     - extracted
+     - conv
+   * - Model against transistor codes, ten DC inputs
+     - <= 1 LSB
+     - 0 LSB
+     - 1 LSB
+     - model and extracted
+     - conv
+   * - Offset, mean +- 3 sigma, 30 seeds
+     - within +-3 mV
+     - -0.188 to +0.181 mV
+     - (tt only)
+     - extracted
+     - offset
+   * - Supply and reference power
+     - <= 0.6 mW
+     - 0.256 mW
+     - (tt only)
+     - extracted
+     - power
+   * - MDAC OTA gain
+     - >= 72 dB
+     - 78.7 dB
+     - 73.4 dB (ss_hot)
+     - extracted
+     - mdac_ota
+   * - MDAC settling error at 350 ns
+     - <= 0.49 mV
+     - 0.020 mV
+     - 0.220 mV (ss_cold)
+     - extracted
+     - mdac_settle
+   * - Gain-of-two ratio error
+     - <= 0.05%
+     - 0.019%
+     - 0.023% (ff_hot)
+     - extracted
+     - mdac_ratio
+
+The README's results table holds every row of the specification and the project's own rows.
+
+Dynamic performance
+-------------------
+
+The model converts a 4096-point coherent sine at fin = 2039/4096 x fs and -0.5 dBFS, with the noise of every pass drawn from a fixed seed, and reads SNDR from the one-sided FFT with the signal in its own bin and DC left out. Its INL and DNL come from the histogram of a ramp of 16 steps a code over +-0.6 V, best fit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - SNDR
+     - SFDR
+     - ENOB
+     - INL
+     - DNL
+   * - tt
+     - 58.32 dB
+     - 74.9 dB
+     - 9.39
+     - 0.27 LSB
+     - 0.19 LSB
+   * - ss_cold
+     - 59.09 dB
+     -
+     - 9.52
+     - 0.27 LSB
+     -
+   * - ss_hot
+     - 58.13 dB
+     -
+     -
+     - 0.35 LSB
+     -
+   * - ff_cold
+     - 58.58 dB
+     -
+     -
+     - 0.18 LSB
+     -
+   * - ff_hot
+     - 57.50 dB
+     - 72.5 dB
+     - 9.26
+     - 0.30 LSB
+     - 0.25 LSB
+
+SNDR is met at every corner with 1.5 dB to spare at the worst, ff_hot, which misses the 58 dB design target by 0.5 dB because its noise is the highest. doc/spectrum.png shows the model's spectrum at ff_hot, and doc/transfer_inl.png its transfer, INL and DNL there. The INL comes from the static errors of the error budget below, the largest of which is the SHA's hold gain (0.99957 at ff_hot), which scales each pass's residue a little short of two.
+
+.. image:: transfer_inl.png
+
+.. image:: spectrum.png
+
+The model and the transistors agree on the ten DC inputs within 1 LSB at every corner (run: conv). conv's model half runs the ratio and gain .ac decks, the ladder's operating point and one settling case at the input's own step at the run's corner, and takes the SHA's hold gain, the comparators' offsets and the stage offset as ideal, because their decks take 10 to 40 s each and only the model bench runs them. Where the transistor code is 1 LSB from the ideal loop (-0.05 V at ss_cold and ff_hot), the model gives the ideal code.
+
+`make spectrum`, outside CI, converts a 64-point coherent sine at fin = 31/64 x fs and -0.5 dBFS through the transistor converter at tt and at ff_hot, in four runs of 16 conversions back to back, and prints the SNDR, SFDR and ENOB of the codes beside the model's with that corner's parameters and the ideal loop's on the same 64 samples. The right half of doc/spectrum.png shows the transistor spectra.
+
+SPECTRUM_TABLE
+
+Error budget
+------------
+
+The model bench prints each error referred to the input as an rms voltage: each static error alone on an otherwise ideal loop, fitted for gain and offset, and each noise referred through the ideal stage gains (pass k's noise reaches the input with a weight of 2^-(k-1)). The parts add as squares, because they are uncorrelated, to the total that sets the SNDR.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - tt (uVrms)
+     - ff_hot (uVrms)
+   * - SHA hold gain
+     - 31.6
+     - 41.1
+   * - MDAC ratio
+     - 18.0
+     - 21.2
+   * - Finite OTA gain
+     - 23.6
+     - 28.1
+   * - Incomplete settling
+     - 0.5
+     - 0.0
+   * - Offset (a DC shift, no SNDR cost)
+     - 0.0
+     - 0.0
+   * - Noise of the first sample (kT/C and OTA)
+     - 231.1
+     - 273.6
+   * - Noise of the later passes (kT/C and OTA)
+     - 169.2
+     - 199.9
+   * - Quantization (LSB / sqrt 12)
+     - 282.2
+     - 282.2
+   * - Total
+     - 404.4
+     - 444.3
+   * - SNDR from the budget
+     - 58.33 dB
+     - 57.52 dB
+   * - SNDR of the model's FFT
+     - 58.32 dB
+     - 57.50 dB
+
+The static errors take under 0.1 dB of SNDR. Noise and quantization set it.
+
+Noise
+-----
+
+The noise is an estimate from .noise of each phase's network at its operating point, integrated from a tenth of the clock rate (110 kHz) to 100 GHz. The lower end is an assumption: the offset storage of every cycle removes most of the amplifiers' noise below the clock rate, and the integral counts the flicker noise above 110 kHz in full. The parts at tt, each referred to the sampled node:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - kT/C (uVrms)
+     - OTA (uVrms)
+     - Total (uVrms)
+   * - SHA sampling VIN (p1)
+     - 69
+     - 133
+     - 150
+   * - MDAC sampling x (p2)
+     - 55
+     - 167
+     - 175
+   * - SHA sampling the residue (p1)
+     - 61
+     - 226
+     - 234
+
+Referred to the input, the total is 286 uVrms at tt (kT/C 100, OTA 268) and 231 to 339 uVrms over the corners, the highest at ff_hot (run: model). That misses the plan's target of 200 uVrms. The amplifiers' noise dominates, with flicker noise a large share of it, so a larger input pair or a higher lower end of the integral, if the offset storage supports one, is where the next 1 dB would come from.
+
+Source impedances
+-----------------
+
+The references and VCM reach the core through rs_ref = 100 ohm in every bench, and the MDAC sees VREF = 499.87 mV at tt, 0.13 mV under the source (run: conv, averaged over the last conversion). That costs 0.13 LSB at full scale. With more source impedance the drop grows in proportion, and the code at 0.45 V moves with it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - rs_ref
+     - VREF at the MDAC
+     - Code at 0.45 V (ideal 972)
+     - Model code
+   * - 100 ohm
+     - 499.87 mV
+     - 972
+     - 972
+   * - 1 kohm
+     - 498.69 mV
+     - 973
+     - 973
+   * - 3 kohm
+     - 496.22 mV
+     - 975
+     - 975
+
+(run: conv at tt and 0.45 V with rs_ref of 100, 1000 and 3000 ohm, `signoff sim --at`). The drop is 1.3 uA times rs_ref, so a reference source of up to 1 kohm costs about 1 LSB at full scale. The input is sampled through rs_in = 1 kohm in every bench, and every code there is within 1 LSB of the ideal loop.
+
 Operation
 ---------
 
@@ -58,7 +320,11 @@ Design notes
 
 Both amplifiers are folded cascodes with switched-capacitor common-mode feedback, 12 uA a side in the input pair for a gm of 167 to 223 uS over the corners on the drawn OTA (run: mdac_ota), with 0.6 pF across the outputs to set the crossover in the unity-gain phases. Their gain is 73.4 dB at worst (ss_hot) and 78.7 dB at typical (runs: sha_ota, mdac_ota).
 
-The MDAC's capacitors are 2 + 2 units of 250 fF cap_mim_m3_1 a side, common-centroid in a 6 x 4 array whose ring of dummies and grounded fences on every metal give each unit the same surroundings. The comparator clock runs along the array's bottom edge under a met2 shield, and the summing-node routes cross it there, mirrored, so that the extraction finds no capacitance from the route to either summing node and the clock moves no residue (run: mdac_coupling). The wiring between each output and its summing node, 0.25 fF in all, would make the gain of two 0.045% low, and a small csp plate under each summing-node route restores it, so the ratio error was 0.006 to 0.009% over the corners on the first drawn core. The mirrored OTA entry adds wiring between each output and its summing node, so the gain of two is now 0.017 to 0.023% low (run: mdac_ratio), well inside the 0.05% limit, and the compensation plate has not been resized for it. The reference gain C_dac / C_fb is 1.0002 to 1.0003, a full-scale error that costs no linearity. The MDAC settles to 0.220 mV in 350 ns at ss_cold, with tau 46.3 ns (run: mdac_settle). doc/layout.png shows the core: the array on top, the two mirrored switch halves with their deep n-well pockets either side of the OTA, and the supply, clock and reference bus below.
+The MDAC's capacitors are 2 + 2 units of 250 fF cap_mim_m3_1 a side, common-centroid in a 6 x 4 array whose ring of dummies and grounded fences on every metal give each unit the same surroundings. The comparator clock runs along the array's bottom edge under a met2 shield, and the summing-node routes cross it there, mirrored, so that the extraction finds no capacitance from the route to either summing node and the clock moves no residue (run: mdac_coupling). The wiring between each output and its summing node, 0.25 fF in all, would make the gain of two 0.045% low, and a small csp plate under each summing-node route restores it, so the ratio error was 0.006 to 0.009% over the corners on the first drawn core. The mirrored OTA entry adds wiring between each output and its summing node, so the gain of two is now 0.017 to 0.023% low (run: mdac_ratio), well inside the 0.05% limit, and the compensation plate has not been resized for it. The reference gain C_dac / C_fb is 1.0002 to 1.0003, a full-scale error that costs no linearity. The MDAC settles to 0.220 mV in 350 ns at ss_cold, with tau 46.3 ns (run: mdac_settle, doc/settling.png, which shows the full-scale residues at tt and ss_cold). doc/layout.png shows the core: the array on top, the two mirrored switch halves with their deep n-well pockets either side of the OTA, and the supply, clock and reference bus below.
+
+.. image:: settling.png
+
+.. image:: layout.png
 
 Every switch that passes a mid-rail signal has its bodies on its signal terminal while it conducts (the nfets in deep n-well) and on its rails while it is open. With the bodies on the rails such a switch passes about 450 kohm per um of gate at 0.9 V at the slow corner, cold, at 1.7 V (a hand run of one transmission gate, not a committed bench), which stalled settling and cost the loops their phase margin. A body left on its signal while open puts a junction between two nodes that can be far apart: on the offset-storage switches it cost 0.6% of gain a pass (run: conv at 0.45 V, which read 969 against 972 before they were switched), and on the residue switches an over-range residue forward-biased them against the bottom plates that follow VIN, so that -0.45 V after +0.8 V coded 89 against 51 (design review, R28). The over-range run now codes that pair right at every corner (run: over_range). Each body now follows its signal through a small switch of its own and goes to its rail through another.
 
@@ -172,4 +438,29 @@ XMB0, the ibias diode, had no partner in the other half, and ibias and vss reach
 Power
 -----
 
-The converter draws 0.256 mW at typical (run: power at tt), most of it in the two amplifiers. The reference and common-mode inputs deliver well under 1 uW (run: power), and the threshold ladder draws 0.52 to 0.69 uA (run: comparator). The logic draws no supply in the d_cosim run, and its power in the routed flow is not measured yet, so it is not included.
+The converter draws 0.256 mW at typical, averaged over two conversions after the first VALID (run: power at tt). The breakdown by source:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Power
+     - Run
+   * - VDD, the analog blocks and clocks
+     - 0.2553 mW
+     - power (vdd_mw)
+   * - VREFP, VREFN and VCM
+     - 0.32 uW
+     - power (refs_uw)
+   * - Logic, routed, at the flow's default activity
+     - 4.5 uW (ss, -40 C, 1.60 V) to 11.2 uW (ff, 100 C, 1.95 V, 4.0 uW of it leakage)
+     - logic_flow (report_power of the finished block)
+   * - Threshold ladder, inside the VDD figure
+     - 0.52 to 0.69 uA
+     - comparator
+
+Most of the VDD figure is the two amplifiers and the bias. The logic draws no supply in the d_cosim run, so its flow power is added beside the transistor figure, about 0.27 mW in all at typical.
+
+A conversion in steady operation costs 2.56 nJ (0.256 mW for 10 us). The first conversion after wake-up, from RST_N rising to the first VALID, takes 15.38 us and 3.93 nJ, because the release waits two synchronizer edges and the first sample waits for the next p1 (run: power at tt, wake_energy_nj). RST_N needs no low time after the supply reaches 1.7 V (Operation, above).
+
+The Walden figure of merit, P / (2^ENOB x fs), is 3.8 pJ a conversion step at typical (0.256 mW, ENOB 9.39 from the model at tt) and 4.4 pJ with the logic's fast-corner power and the worst ENOB (0.267 mW, 9.26 at ff_hot). The 12-bit algorithmic converter of the first reference document (A 12b 200KHz 0.52mA 0.47mm² Algorithmic A/D Converter for MEMS Applications, section IV and Table 2) gives 55 dB SNDR (ENOB 8.84) at 0.94 mW and 200 kS/s, which is 10.2 pJ a step, measured on silicon with its references on chip. This block's figure is simulated and leaves out the references, which the SoC supplies.

@@ -51,7 +51,7 @@ The architecture was reviewed before design work, then again after each amendmen
      - noise budget low
      - minor
      - model target 58 dB, noise 200 uVrms or less
-     - model not built (pending)
+     - model bench: noise estimate 231 to 339 uVrms and SNDR 57.5 dB at ff_hot, both short of the targets and on signoff/pending (model/design_target); the 56 dB limit is met at every corner
    * - R9
      - coupling bound loose
      - minor
@@ -116,7 +116,7 @@ The architecture was reviewed before design work, then again after each amendmen
      - ratio bench counted charge that never reaches the summing node
      - serious
      - C_samp just after p2e falls, output and summing node held apart, C_dac from the Cs bottom plate
-     - mdac_ratio
+     - mdac_ratio, and the model bench's model_ratio deck by the same method, whose gains the model takes
    * - R22
      - full-scale steps were the easy case for settling
      - serious
@@ -131,7 +131,7 @@ The architecture was reviewed before design work, then again after each amendmen
      - conv's model half needs its own parameter benches
      - minor
      - counted in the CI budget
-     - model not built (pending)
+     - conv prints model_seconds, the time of its model half (README, CI time)
    * - R25
      - a fault on a drawn cell must patch its layout as well
      - minor
@@ -141,7 +141,7 @@ The architecture was reviewed before design work, then again after each amendmen
      - rebuilt gm/ID tables never compared
      - minor
      - a [[rebuilt]] entry
-     - not built: `make` rebuilds the tables in place, not into build/ (pending)
+     - `make` builds the tables into build/gmid/ and the [[rebuilt]] entry of signoff/badc_cyclic10.toml compares them with gmid/tables/
    * - R27
      - figures far under a lone maximum refused as unit slips
      - minor
@@ -176,7 +176,7 @@ The architecture was reviewed before design work, then again after each amendmen
      - the ratio row covers the MDAC alone, while each pass carries the SHA's hold gain too
      - minor
      - the model takes the SHA's gain from a bench of its own
-     - model not built (pending)
+     - model bench, model_sha deck (sha_gain 0.99967 at tt, 0.99957 at ff_hot); conv's model half takes it as ideal and says so
    * - R34
      - the OTA gain benches used an ideal 5 uA bias
      - minor
@@ -196,7 +196,7 @@ The architecture was reviewed before design work, then again after each amendmen
      - a fault that patches a layout script ran against the old layout
      - serious
      - faults on drawn cells carry build = "make layout", and each patch keeps the drawing connected
-     - faults cascode_length and shield_gap in signoff/badc_cyclic10.toml
+     - faults cascode_length, shield_gap and cf_one_unit in signoff/badc_cyclic10.toml
    * - R38
      - a shield gap beside dummies and fences cannot be seen by the extraction
      - serious
@@ -226,7 +226,7 @@ The architecture was reviewed before design work, then again after each amendmen
      - under cf_one_unit the residues leave the range and the settling fit has no step
      - minor
      - the model saturates its residues
-     - model not built (pending)
+     - the cf_one_unit fault (faults check): SNDR 15.3 dB at tt with no crash; conv's model half takes no settling error where the input's own step is zero (+-0.25 V)
    * - R44
      - cross-corners cannot set res and cap through signoff sim --at, and CI runs every configuration in signoff/
      - minor

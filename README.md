@@ -13,7 +13,7 @@ comparator latches --> [refsel]  --> d_cosim [badc_logic.sv] --> DOUT[9:0], VALI
 
 ## State of the design
 
-Every analog block is a transistor circuit on nfet_01v8 and pfet_01v8 with kit MIM capacitors and kit poly resistors, one subcircuit a file in cells/. The MDAC core and its OTA are drawn (layout/, below), pass DRC and LVS, and every bench simulates their extraction. The other blocks are schematics with junction areas and estimated wire loads. The logic in rtl/ runs inside the transistor converter through d_cosim with Icarus. The behavioural model is not built yet, so the model's rows (sndr, model_agreement and the stretch inl) are open.
+Every analog block is a transistor circuit on nfet_01v8 and pfet_01v8 with kit MIM capacitors and kit poly resistors, one subcircuit a file in cells/. The MDAC core and its OTA are drawn (layout/, below), pass DRC and LVS, and every bench simulates their extraction. The other blocks are schematics with junction areas and estimated wire loads. The logic in rtl/ runs inside the transistor converter through d_cosim with Icarus. The behavioural model in model/ takes its parameters from block decks that the model bench and the converter run simulate at each corner (Behavioural model, below).
 
 The first conversion after RST_N rises is flagged VALID, and the two halves of the drawn core are mirror images down to the OTA's pins.
 
@@ -30,6 +30,12 @@ The first conversion after RST_N rises is flagged VALID, and the two halves of t
 | sha.sp, badc_cyclic10.sp | levels above the leaves: the SHA with its OTA, and the top level with decoupling and the logic |
 
 The datasheet is doc/datasheet.rst, the design review table doc/design_review.rst, the cross-corner runs doc/crosscorners.rst and the design failures met so far doc/failures.rst.
+
+## Behavioural model
+
+model/loop.py is the loop one pass a function: the SHA's hold gain, the MDAC's charge and reference gains C_samp / C_fb and C_dac / C_fb, the finite OTA gain at the output level, slewing then one pole over the amplifying phase, saturation at the OTA's swing, the comparators' thresholds and the noise of every pass. model/spectrum.py reads SNDR, SFDR and ENOB from a coherent FFT, INL and DNL from a ramp's histogram, and adds the error budget. Every equation has a pytest case with a known answer (tests/test_model.py).
+
+The model bench (benches/model.py) simulates the parameter decks at its corner through the extraction: the ratio and gain .ac decks, the ladder's operating point, a bisection of each comparator's threshold, the SHA's hold gain, full-scale settling, the stage offset and .noise of each phase's network (benches/model_params.py). It prints every parameter with its source, the noise parts, the error budget, sndr_db and inl_lsb. conv runs the short decks of the same set at its input and prints model_error_lsb. The fault cf_one_unit builds Cf from one unit in the netlist and the layout, which makes the gain three, and the model's SNDR falls to 15.3 dB at tt (run: model at tt on a copy with the patch applied), so spec:sndr fails.
 
 ## Layout
 
@@ -70,9 +76,9 @@ All figures are from one `signoff run signoff/badc_cyclic10.toml` in a clean clo
 | Unknown outputs after reset | 0 | 0 | | RTL | logic_reset |
 | Setup and hold slack, slow and fast, 5% derate | >= 0 ns | 399.9 ns and 0.17 ns | | routed sky130hd | logic_flow |
 | Routing violations | 0 | 0 | | routed sky130hd | logic_flow |
-| Model SNDR near Nyquist | >= 56 dB | not built | not built | model | none |
-| Model against transistor codes | <= 1 LSB | not built | not built | model | none |
-| INL (stretch) | within 0.5 LSB | not built | not built | model | none |
+| Model SNDR near Nyquist | >= 56 dB | 58.3 dB | 57.5 dB (ff_hot) | model, extracted core's parameters | model |
+| Model against transistor codes | <= 1 LSB | 0 LSB | 1 LSB (-0.05 V at ss_cold and ff_hot) | model and extracted core | conv |
+| INL (stretch) | within 0.5 LSB | 0.27 LSB | 0.35 LSB (ss_hot) | model | model |
 
 The project adds rows of its own for the parts that the specification's rows rest on:
 
@@ -151,9 +157,11 @@ The project needs the `signoff` command, which is installed on the build machine
 
 | Command | What it does |
 |---|---|
-| `make` | builds the logic for d_cosim (build/badc_logic.vvp), regenerates the gm/ID tables (about 50 s) and draws the layout (`make layout`, a few seconds) |
+| `make` | builds the logic for d_cosim (build/badc_logic.vvp), builds the gm/ID tables into build/gmid/ (about 15 s; signoff compares them with gmid/tables/) and draws the layout (`make layout`, a few seconds) |
+| `make gmid-tables` | rewrites the committed gm/ID tables in gmid/tables/: nfet and pfet at tt, ss and ff, -40, 27 and 85 C, with ID/W, gm/ID, gm/gds and fT against VGS at four lengths |
 | `make demo` | converts the ten DC inputs through the transistor converter at typical, in parallel, and prints each code beside the ideal one (about 5 minutes on 8 cores) |
 | `make test` | `make`, the pytest tests, `signoff run` on every configuration in signoff/, and the pending list (this is what .ci/run calls) |
+| `make spectrum` | a 64-point coherent sine through the transistor converter at tt and ff_hot, beside the model and the ideal loop on the same samples (outside CI, about 30 minutes; doc/datasheet.rst, Dynamic performance) |
 | `make crosscorners` | each block's shortest bench where the ranges cross, from crosscorners/badc_cyclic10_cross.toml (outside CI; doc/crosscorners.rst) |
 
-.ci/run installs pytest and gdstk from PyPI, and make, Icarus Verilog and Verilator from Debian where they are missing. ngspice, signoff, Yosys, OpenROAD, Magic, netgen and KLayout come with the build machine.
+tools/plot_datasheet.py draws the datasheet's plots from a signoff run folder and needs matplotlib. .ci/run installs pytest and gdstk from PyPI, and make, Icarus Verilog and Verilator from Debian where they are missing. ngspice, signoff, Yosys, OpenROAD, Magic, netgen and KLayout come with the build machine.
