@@ -242,18 +242,8 @@ def model_parameters(vin, corner):
         # At +-VREF/2 the first residue is zero, so there is no step to fit and no settling error
         print(f"model settling: none, the input's own step has no tail to fit ({error})")
         case = {"slew_rate": math.inf, "tau": 0.0, "amplify_time": Parameters.amplify_time}
-    return Parameters(
-        vref=ladder["vref_mv"] / 1000,
-        charge_gain=ratio["charge_gain"],
-        reference_gain=ratio["reference_gain"],
-        ota_gain=ota["table"],
-        feedback_factor=ratio["feedback_factor"],
-        slew_rate=case["slew_rate"],
-        tau=case["tau"],
-        amplify_time=case["amplify_time"],
-        threshold_high=ladder["tap_mv"] / 1000,
-        threshold_low=-ladder["tap_mv"] / 1000,
-    )
+    return decks.stage_parameters(ladder, ratio, ota, case, threshold_high=ladder["tap_mv"] / 1000,
+                                  threshold_low=-ladder["tap_mv"] / 1000)
 
 
 def main():

@@ -11,7 +11,6 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import model_params as decks  # noqa: E402
-from model.parameters import Parameters  # noqa: E402
 from model.spectrum import error_budget, figures  # noqa: E402
 
 SEED = 20391
@@ -56,16 +55,9 @@ def extract(corner):
         "swing": ("model_ota: output where the gain falls to half" if swing is not None else
                   f"design figure, +-{DESIGN_SWING} V: the gain stays above half to +-0.5 V, the table's end"),
     }
-    parameters = Parameters(
-        vref=ladder["vref_mv"] / 1000,
+    parameters = decks.stage_parameters(
+        ladder, ratio, ota, settling,
         sha_gain=sha["gain_250"],
-        charge_gain=ratio["charge_gain"],
-        reference_gain=ratio["reference_gain"],
-        ota_gain=ota["table"],
-        feedback_factor=ratio["feedback_factor"],
-        slew_rate=settling["slew_rate"],
-        tau=settling["tau"],
-        amplify_time=settling["amplify_time"],
         threshold_high=high,
         threshold_low=low,
         offset=offset["offset"],

@@ -8,6 +8,8 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
+from model.parameters import Parameters
+
 ROOT = Path(__file__).resolve().parent.parent
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -299,6 +301,21 @@ def comparator_offsets(corner):
                      (ROOT / "benches/model_comparators.inc").read_text() + control)
     output, seconds = run("model_comparators", text, corner)
     return read_figures(output, ["high_offset_mv", "low_offset_mv"]), seconds
+
+
+def stage_parameters(ladder, ratio, ota, settling, **others):
+    """Parameters from the ladder, ratio, gain and settling decks; the other fields as given, or ideal."""
+    return Parameters(
+        vref=ladder["vref_mv"] / 1000,
+        charge_gain=ratio["charge_gain"],
+        reference_gain=ratio["reference_gain"],
+        ota_gain=ota["table"],
+        feedback_factor=ratio["feedback_factor"],
+        slew_rate=settling["slew_rate"],
+        tau=settling["tau"],
+        amplify_time=settling["amplify_time"],
+        **others,
+    )
 
 
 # SHA and MDAC through real phases: SHA gain, settling and offset
