@@ -145,21 +145,24 @@ def main():
     inputs = sample_values(samples)
     ideal = [loop_code(vin) for vin in inputs]
 
-    # the model with this corner's parameters, from its own decks, on the same samples
+    # The model with this corner's parameters, from its own decks, on the same samples: with its
+    # noise, and quiet, as the transistor runs are, since a transient carries no device noise
     parameters, _, _ = extract(decks.Corner.from_environment())
     modelled = [int(code) for code in convert(numpy.array(inputs), parameters, numpy.random.default_rng(SEED))]
+    quiet = [int(code) for code in convert(numpy.array(inputs), parameters)]
 
     print(f"samples = {samples}")
     print(f"runs = {len(parts)}")
     write_codes(ROOT / "build" / "spectrum" / f"codes_{corner}.csv", inputs, codes, ideal, modelled)
 
-    for name, record in (("", codes), ("model_", modelled), ("ideal_", ideal)):
+    for name, record in (("", codes), ("model_", modelled), ("model_quiet_", quiet), ("ideal_", ideal)):
         sndr, sfdr, enob = figures(record, samples)
         print(f"{name}sndr_db = {sndr:.2f}")
         print(f"{name}sfdr_db = {sfdr:.2f}")
         print(f"{name}enob = {enob:.2f}")
     print(f"code_difference_max = {max(abs(code - reference) for code, reference in zip(codes, ideal))}")
     print(f"model_difference_max = {max(abs(code - reference) for code, reference in zip(codes, modelled))}")
+    print(f"model_quiet_difference_max = {max(abs(code - reference) for code, reference in zip(codes, quiet))}")
     print(f"conversion_s = {slowest * CONVERSION:.1f}")
     print(f"run_minutes = {slowest * sequence_periods(longest) / 60:.1f}")
 
