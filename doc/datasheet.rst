@@ -146,7 +146,7 @@ The README's results table holds every row of the specification and the project'
 Dynamic performance
 -------------------
 
-The model converts a 4096-point coherent sine at fin = 2039/4096 x fs and -0.5 dBFS, with the noise of every pass drawn from a fixed seed, and reads SNDR from the one-sided FFT with the signal in its own bin and DC left out. Its INL and DNL come from the histogram of a ramp of 16 steps a code over +-0.6 V, best fit.
+The model converts a 4096-point coherent sine at fin = 2039/4096 x fs and -0.5 dBFS, with the noise of every pass drawn from a fixed seed, and reads SNDR from the one-sided FFT with the signal in its own bin and DC left out. Its INL and DNL come from the histogram of a ramp of 16 steps a code over +-0.6 V, best fit. The figures are from the model bench in the clean-clone CI run of 2cc0b46 (run: model).
 
 .. list-table::
    :header-rows: 1
@@ -157,36 +157,42 @@ The model converts a 4096-point coherent sine at fin = 2039/4096 x fs and -0.5 d
      - ENOB
      - INL
      - DNL
+     - Noise (estimate)
    * - tt
      - 58.32 dB
      - 74.9 dB
      - 9.39
      - 0.27 LSB
      - 0.19 LSB
+     - 286 uVrms
    * - ss_cold
      - 59.09 dB
-     -
+     - 74.1 dB
      - 9.52
      - 0.27 LSB
-     -
+     - 0.19 LSB
+     - 231 uVrms
    * - ss_hot
      - 58.13 dB
-     -
-     -
+     - 72.7 dB
+     - 9.36
      - 0.35 LSB
-     -
+     - 0.25 LSB
+     - 293 uVrms
    * - ff_cold
      - 58.58 dB
-     -
-     -
+     - 77.5 dB
+     - 9.44
      - 0.18 LSB
-     -
+     - 0.19 LSB
+     - 270 uVrms
    * - ff_hot
      - 57.50 dB
      - 72.5 dB
      - 9.26
      - 0.30 LSB
      - 0.25 LSB
+     - 339 uVrms
 
 SNDR is met at every corner with 1.5 dB to spare at the worst, ff_hot, which misses the 58 dB design target by 0.5 dB because its noise is the highest. doc/spectrum.png shows the model's spectrum at ff_hot, and doc/transfer_inl.png its transfer, INL and DNL there. The INL comes from the static errors of the error budget below, the largest of which is the SHA's hold gain (0.99957 at ff_hot), which scales each pass's residue a little short of two.
 
@@ -194,7 +200,7 @@ SNDR is met at every corner with 1.5 dB to spare at the worst, ff_hot, which mis
 
 .. image:: spectrum.png
 
-The model and the transistors agree on the ten DC inputs within 1 LSB at every corner (run: conv). conv's model half runs the ratio and gain .ac decks, the ladder's operating point and one settling case at the input's own step at the run's corner, and takes the SHA's hold gain, the comparators' offsets and the stage offset as ideal, because their decks take 10 to 40 s each and only the model bench runs them. Where the transistor code is 1 LSB from the ideal loop (-0.05 V at ss_cold and ff_hot), the model gives the ideal code.
+The model and the transistors agree on the ten DC inputs within 1 LSB at every corner (run: conv). conv's model half runs the ratio and gain .ac decks, the ladder's operating point and one settling case at the input's own step at the run's corner, and takes the SHA's hold gain, the comparators' offsets and the stage offset as ideal, because their decks take 10 to 40 s each and only the model bench runs them. Where the transistor code is 1 LSB from the ideal loop (-0.05 V at ss_cold and ff_hot, 0.25 V at ff_hot), the model gives the ideal code.
 
 `make spectrum`, outside CI, converts a 64-point coherent sine at fin = 31/64 x fs and -0.5 dBFS through the transistor converter at tt and at ff_hot, in four runs of 16 conversions back to back, and prints the SNDR, SFDR and ENOB of the codes beside the model's with that corner's parameters and the ideal loop's on the same 64 samples. The right half of doc/spectrum.png shows the transistor spectra.
 

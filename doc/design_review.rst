@@ -236,7 +236,7 @@ The architecture was reviewed before design work, then again after each amendmen
      - CI would not land on a slower machine: eight parallel converter runs each ran 2.3 to 3.5 times slower, and the run times added up to about 23,000 s
      - serious
      - a budget of 10,000 s of summed run time without the model; conv ends 18 periods in with a 10 ns maximum step, the decision-window inputs run back to back in one transient a corner, over_range, power, mdac_settle, offset and mdac_coupling are cut to what their figures need; the transient benches factor with KLU, offset and mdac_coupling take a 5 ns maximum step, the converter runs and power keep a device's evaluation while its terminals move less than the Newton tolerance (bypass), and CI runs four simulations at a time
-     - the README's table of run times per bench and corner, with their sum (7,172 s), from the clean-clone run of 29874a4, beside 10,166 s on 171198a and 9,372 s on db1b33d before the converter runs took bypass (tools/run_times.py)
+     - the README's table of run times per bench and corner, with their sum (9,102 s with the model against its 12,000 s, from the clean-clone run of 2cc0b46), beside 7,172 s on 29874a4 before the model and 10,166 s on 171198a and 9,372 s on db1b33d before the converter runs took bypass (tools/run_times.py)
    * - R46
      - the halves are not mirror images at the OTA and the summing nodes (inp 917 aF to cascode_n against 1.2 aF for inn, p2 296 aF to smp against 232 aF to smn), and the offset's mean moved by +0.17 mV
      - serious

@@ -54,7 +54,7 @@ signoff/badc_cyclic10_core.toml checks both drawn cells (DRC, LVS, extraction) w
 
 ## Results
 
-All figures are from one `signoff run signoff/badc_cyclic10.toml` in a clean clone (the CI run of 29874a4, CI time below; the clean clones of 171198a and db1b33d, before the converter runs took bypass, printed the same codes and figures but for the converter-offset gap and the power's sixth digit), at the five corners of the specification (tt at 1.8 V and 27 C, ss at 1.7 V and -40 and 85 C, ff at 1.9 V and -40 and 85 C). "Extracted" means that the run simulated the extraction of the drawn MDAC core and OTA (capacitance only), with every other block from its schematic.
+All figures are from one `signoff run signoff/badc_cyclic10.toml` in a clean clone (the CI run of 2cc0b46, CI time below; the clean clone of 29874a4, before the model, printed the same figures for every row it had, and those of 171198a and db1b33d, before the converter runs took bypass, the same codes and figures but for the converter-offset gap and the power's sixth digit), at the five corners of the specification (tt at 1.8 V and 27 C, ss at 1.7 V and -40 and 85 C, ff at 1.9 V and -40 and 85 C). "Extracted" means that the run simulated the extraction of the drawn MDAC core and OTA (capacitance only), with every other block from its schematic.
 
 | Figure | Limit | Typical | Worst corner | Source | Run |
 |---|---|---|---|---|---|
@@ -77,7 +77,7 @@ All figures are from one `signoff run signoff/badc_cyclic10.toml` in a clean clo
 | Setup and hold slack, slow and fast, 5% derate | >= 0 ns | 399.9 ns and 0.17 ns | | routed sky130hd | logic_flow |
 | Routing violations | 0 | 0 | | routed sky130hd | logic_flow |
 | Model SNDR near Nyquist | >= 56 dB | 58.3 dB | 57.5 dB (ff_hot) | model, extracted core's parameters | model |
-| Model against transistor codes | <= 1 LSB | 0 LSB | 1 LSB (-0.05 V at ss_cold and ff_hot) | model and extracted core | conv |
+| Model against transistor codes | <= 1 LSB | 0 LSB | 1 LSB (-0.05 V at ss_cold and ff_hot, 0.25 V at ff_hot) | model and extracted core | conv |
 | INL (stretch) | within 0.5 LSB | 0.27 LSB | 0.35 LSB (ss_hot) | model | model |
 
 The project adds rows of its own for the parts that the specification's rows rest on:
@@ -111,29 +111,32 @@ The first conversion after RST_N rises is flagged, so a conversion after wake-up
 
 ## CI time
 
-CI's budget is its run time, the sum of every simulation's own time, because machines differ in how well parallel ngspice runs share the cores: on one 8-core machine eight converter runs side by side each ran 2.3 to 3.5 times slower than one alone. The budget is 10,000 s without the behavioural model. `make test` prints each run's time and their sum (tools/run_times.py, from the run folders signoff leaves).
+CI's budget is its run time, the sum of every simulation's own time, because machines differ in how well parallel ngspice runs share the cores: on one 8-core machine eight converter runs side by side each ran 2.3 to 3.5 times slower than one alone. The budget is 10,000 s without the behavioural model and 12,000 s with it. `make test` prints each run's time and their sum (tools/run_times.py, from the run folders signoff leaves).
 
-On a clean clone of 29874a4 with 8 cores and an empty HOME, .ci/run passed in 32.5 minutes (1,951 s) and the runs added up to 7,172 s in signoff/badc_cyclic10.toml and 16 s in signoff/badc_cyclic10_core.toml, against the budget of 10,000 s. Each bench's time for one run (tools/run_times.py):
+On a clean clone of 2cc0b46 with 8 cores and an empty HOME, .ci/run passed in 41.7 minutes (2,500 s), with SIGNOFF PASS for both configurations. The runs added up to 9,102 s in signoff/badc_cyclic10.toml and 16 s in signoff/badc_cyclic10_core.toml, against the budget of 12,000 s. Each bench's time for one run (tools/run_times.py):
 
 | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| conv, each of 10 inputs | 62 to 72 s | 63 to 75 s | 56 to 63 s | 65 to 87 s | 59 to 85 s |
-| decision_window (four inputs back to back) | | 205 s | | | 184 s |
-| over_range (six conversions and a held residue) | 299 s | 305 s | 278 s | 309 s | 276 s |
-| mdac_settle (eight cases) | 69 s | 69 s | 64 s | 87 s | 58 s |
-| mdac_coupling | 24 s | 35 s | 25 s | 35 s | 25 s |
-| comparator | 35 s | 37 s | 33 s | 38 s | 34 s |
-| sha_loop, mdac_loop | 21 s, 17 s | 24 s, 19 s | 23 s, 18 s | 24 s, 20 s | 5 s, 4 s |
-| clkgen | 12 s | 11 s | 11 s | 11 s | 11 s |
-| offset, each of 30 seeds | 6 to 7 s | | | | |
-| conv_offset, each of 3 seeds (offset deck, then converter) | 67 to 76 s | | | | |
-| power | 156 s | | | | |
+| conv, each of 10 inputs, with its model half | 68 to 87 s | 76 to 85 s | 73 to 83 s | 83 to 97 s | 79 to 91 s |
+| model (eight parameter decks, then the loop) | 70 s | 72 s | 66 s | 86 s | 62 s |
+| decision_window (four inputs back to back) | | 200 s | | | 177 s |
+| over_range (six conversions and a held residue) | 329 s | 346 s | 322 s | 319 s | 271 s |
+| mdac_settle (eight cases) | 66 s | 68 s | 62 s | 81 s | 57 s |
+| mdac_coupling | 25 s | 28 s | 31 s | 39 s | 33 s |
+| comparator | 36 s | 36 s | 34 s | 36 s | 34 s |
+| sha_loop, mdac_loop | 27 s, 19 s | 29 s, 23 s | 24 s, 20 s | 29 s, 21 s | 6 s, 5 s |
+| clkgen | 11 s | 11 s | 12 s | 12 s | 12 s |
+| offset, each of 30 seeds | 6 to 8 s | | | | |
+| conv_offset, each of 3 seeds (offset deck, then converter) | 62 to 74 s | | | | |
+| power | 144 s | | | | |
 | sha_ota, mdac_ota, mdac_ratio, bias_start, refsel | 1 to 3 s each | | | | |
-| logic_tb, logic_reset, logic_flow (no corners) | 5 s, under 1 s, 157 s | | | | |
+| logic_tb, logic_reset, logic_flow (no corners) | 5 s, under 1 s, 170 s | | | | |
 
-The faults took 250 s (the shield gap reruns mdac_coupling at five corners, 23 to 72 s each). conv holds 3,384 s of the sum and over_range 1,467 s.
+The faults took 1,012 s: cf_one_unit reruns the model bench at five corners (75 to 154 s each, against 62 to 86 s for the clean bench, though its parameter decks took 78 s against 72 s at ss_cold; where the rest went is not traced), and the shield gap reruns mdac_coupling (32 to 77 s each). conv holds 4,077 s of the sum and over_range 1,587 s.
 
-The sum moves with how busy the machine is. The benches that did not change between 171198a and 29874a4 (mdac_settle, mdac_coupling, offset, comparator) took 11 to 47% less time in the later clone, so part of the drop from 10,166 s on 171198a and 9,372 s on db1b33d is the machine. The converter runs, which took bypass, dropped by 33% (conv 5,086 s against 3,384 s).
+The behavioural model added about 1,600 s: 357 s for the model bench, 677 s for its fault and 569 s for conv's model half, which took 9.2 to 16.1 s a run (conv prints model_seconds, summed over the 50 runs) against an aim of 10 s. Its settling case alone takes 6 to 9 s. Without the model the same clone would have added up to about 7,500 s.
+
+The clean clone of 29874a4, before the model, added up to 7,172 s in 32.5 minutes. The sum moves with how busy the machine is. The benches that did not change between 171198a and 29874a4 (mdac_settle, mdac_coupling, offset, comparator) took 11 to 47% less time in the later clone, so part of the drop from 10,166 s on 171198a and 9,372 s on db1b33d is the machine. The converter runs, which took bypass, dropped by 33% (conv 5,086 s against 3,384 s).
 
 What was cut, with nothing dropped and every bench at reltol = 1e-4:
 - The first conversion after reset is flagged, so conv holds RST_N low for half a period and ends 18 periods in, just after it reads the first code, in place of 32 periods.
@@ -143,7 +146,7 @@ What was cut, with nothing dropped and every bench at reltol = 1e-4:
 - The transient benches (the converter runs, power, mdac_settle, mdac_coupling and offset) factor their matrix with KLU in place of Sparse 1.3. Beside each other, the converter run at tt and 0.15 V took 88 s against 106 s, with the factor time down from 17.9 to 9.9 s and the same code, and every figure of those benches at tt was unchanged. The loop benches keep Sparse 1.3, because with KLU their .ac gave a loop gain of -153 dB in the hold and storage cases.
 - offset and mdac_coupling take a 5 ns maximum step in place of their 1 ns print step, which halves their time. offset's mean +- 3 sigma moved by 0.3 uV, and the shield-gap fault still reads 0.344 mV.
 - The converter runs (conv, conv_offset, decision_window, over_range) and power take `.option bypass=1`, so a device keeps its last evaluation while its terminal voltages move less than the Newton tolerance. With one thread, as signoff runs ngspice, 70% of a converter run went to device evaluation. Beside each other, the converter deck at tt and 0.05 V took 68 s against 83 s, with 14,073 accepted points against 14,101, the same code, and the stage's first five residues within 4.2 uV of the run without bypass (each later pass doubles that difference). Every code and figure of the clean-clone run stayed the same but two: the converter-offset gap, which compares the converter's first residue with the offset deck's, went from 0.002 to 0.010 mV at worst, and the power from 0.255649 to 0.255655 mW. mdac_settle, mdac_coupling and offset keep full evaluation, because their figures are a few uV and bypass moved them by up to 8 uV (mdac_settle at tt read 0.027 mV against 0.020 mV).
-- CI runs four simulations at a time (`make test JOBS=4`, the default). On the slower 8-core machine four converter decks side by side took 46 s each and eight took 105 s each, so four finish more runs an hour there. On this machine it costs wall time: the clone of 29874a4 took 32.5 minutes, past the specification's aim of 30 minutes on 8 cores.
+- CI runs four simulations at a time (`make test JOBS=4`, the default). On the slower 8-core machine four converter decks side by side took 46 s each and eight took 105 s each, so four finish more runs an hour there. On this machine it costs wall time: the clones of 29874a4 and 2cc0b46 took 32.5 and 41.7 minutes, past the specification's aim of 30 minutes on 8 cores.
 
 Two attempts on the converter run did not help (doc/failures.rst): Gear integration took longer, and a higher iteration limit changed nothing, because the rejected points fail on truncation error. About 700 of each period's 790 points fall in the 50 ns after its two clock edges, where the comparators regenerate and the switches and amplifiers slew.
 
