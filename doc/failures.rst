@@ -140,3 +140,8 @@ gmid: gm read at the last point of the sweep
 --------------------------------------------
 
 The first tables at three temperatures gave a gm/ID of 8e5 at 0.3 V. The deck read gm and gds with let after the DC sweep, and an instance parameter that is not saved before the analysis is read once, at the sweep's last point (1.8 V), so every row carried the same gm. Saved, the device's own gm still read 4% above the terminal gm at L = 0.15 um and 1.2 V, because it sits inside the diffusion resistance. The deck now takes gm, gds and Cgg from AC points at the terminals, and gm/ID at 27 C matches the earlier table, which took gm from the slope of the drain current, within 1% down to 5 nA/um.
+
+model: the noise estimate over the plan's 200 uVrms
+---------------------------------------------------
+
+The plan put the input-referred noise at 200 to 233 uVrms, from the kT/C of every pass (149 uVrms) and the amplifiers' noise during offset storage and hold. The model bench's .noise of each phase's network gives 231 to 339 uVrms over the corners, 286 uVrms at tt, of which the kT/C part is only 87 to 117 uVrms and the amplifiers' part 214 to 318 uVrms (run: model). Flicker noise is a large share of the amplifiers' part, and the integral counts it from a tenth of the clock rate up, an assumption about how much of it the offset storage of every cycle removes. The SNDR still meets the specification's 56 dB at every corner, but ff_hot misses the 58 dB design target by 0.5 dB. Not fixed yet: the next step is a .noise run with the offset storage's sampled-data transfer applied, to replace the assumed lower end, and then a larger input pair in ota_fc if the amplifiers' part stands.
