@@ -196,6 +196,8 @@ The model converts a 4096-point coherent sine at fin = 2039/4096 x fs and -0.5 d
 
 SNDR is met at every corner with 1.5 dB to spare at the worst, ff_hot, which misses the 58 dB design target by 0.5 dB because its noise is the highest. doc/spectrum.png shows the model's spectrum at ff_hot, and doc/transfer_inl.png its transfer, INL and DNL there. The INL comes from the static errors of the error budget below, the largest of which is the SHA's hold gain (0.99957 at ff_hot), which scales each pass's residue a little short of two.
 
+doc/transfer_inl.png, doc/spectrum.png and doc/settling.png are drawn by tools/plot_datasheet.py from the run folder of the CI run of 2cc0b46 and the codes of `make spectrum`, and doc/layout.png by tools/plot_layout.py from the GDS.
+
 .. image:: transfer_inl.png
 
 .. image:: spectrum.png
@@ -204,7 +206,46 @@ The model and the transistors agree on the ten DC inputs within 1 LSB at every c
 
 `make spectrum`, outside CI, converts a 64-point coherent sine at fin = 31/64 x fs and -0.5 dBFS through the transistor converter at tt and at ff_hot, in four runs of 16 conversions back to back, and prints the SNDR, SFDR and ENOB of the codes beside the model's with that corner's parameters and the ideal loop's on the same 64 samples. The right half of doc/spectrum.png shows the transistor spectra.
 
-SPECTRUM_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - 64 samples, fin = 31/64 fs, -0.5 dBFS
+     - SNDR tt
+     - SFDR tt
+     - ENOB tt
+     - SNDR ff_hot
+     - SFDR ff_hot
+     - ENOB ff_hot
+   * - transistors
+     - 61.99 dB
+     - 70.3 dB
+     - 10.0
+     - 60.75 dB
+     - 68.4 dB
+     - 9.80
+   * - model with its noise
+     - 58.40 dB
+     - 67.1 dB
+     - 9.41
+     - 57.92 dB
+     - 65.0 dB
+     - 9.33
+   * - model without noise
+     - 62.68 dB
+     - 69.7 dB
+     - 10.12
+     - 63.88 dB
+     - 67.2 dB
+     - 10.32
+   * - ideal loop
+     - 60.87 dB
+     - 68.3 dB
+     - 9.82
+     - 60.87 dB
+     - 68.3 dB
+     - 9.82
+
+(runs: `make spectrum` at 2cc0b46, tt and ff_hot, 42.6 and 41.2 s of simulation a conversion). A transient run carries no device noise, so the transistor codes compare with the model without noise: they differ by 1 LSB at most on the 64 samples at both corners, and the transistors differ from the ideal loop by 1 LSB at most. A 64-sample record holds about 5 LSB squared of quantization error, so one code 1 LSB off moves its SNDR by up to about 1 dB, and the transistors and the quiet model can read above the ideal loop. The model with its noise reads 4.3 and 6.0 dB under the quiet model, and its 57.92 dB at ff_hot is near the 57.50 dB of the 4096-point record.
 
 Error budget
 ------------
