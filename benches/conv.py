@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import model_params as decks  # noqa: E402
-from model.ideal import loop_code  # noqa: E402
+from model.ideal import VREF, loop_code  # noqa: E402
 from model.loop import convert  # noqa: E402
 from model.parameters import Parameters  # noqa: E402
 
@@ -27,6 +27,8 @@ PERIODS = FIRST_SAMPLE + VALID_AFTER_SAMPLE + 1
 # with reltol = 1e-4, since the default lets a node near VCM converge within about 0.9 mV.
 MAX_STEP = 10e-9
 BITS = [f"dout{k}" for k in range(10)]
+# a first residue under this has no settling tail to fit
+NO_STEP = 1e-3
 CLOCK_PROBES = ("v(xadc.p2e)", "v(xadc.pc)")
 
 
@@ -235,13 +237,16 @@ def model_parameters(vin, corner):
     ratio, _ = decks.ratio(corner)
     ota, _ = decks.ota_gain(corner)
     ladder, _ = decks.ladder(corner)
-    try:
+
+    # At +-VREF/2 the first residue is zero, so there is no step to fit and no settling error
+    high, low = decks.decision(vin)
+    step = 2 * vin - (high + low - 1) * VREF
+    if abs(step) < NO_STEP:
+        print(f"model settling: none, the input's own step is {step * 1000:.3g} mV")
+        case = {"slew_rate": math.inf, "tau": 0.0, "amplify_time": Parameters.amplify_time}
+    else:
         settling, _ = decks.settle(corner, levels=(vin,), reset_periods=1)
         [case] = settling["cases"]
-    except ValueError as error:
-        # At +-VREF/2 the first residue is zero, so there is no step to fit and no settling error
-        print(f"model settling: none, the input's own step has no tail to fit ({error})")
-        case = {"slew_rate": math.inf, "tau": 0.0, "amplify_time": Parameters.amplify_time}
     return decks.stage_parameters(ladder, ratio, ota, case, threshold_high=ladder["tap_mv"] / 1000,
                                   threshold_low=-ladder["tap_mv"] / 1000)
 
