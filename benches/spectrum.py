@@ -19,7 +19,7 @@ from benches import model_params as decks  # noqa: E402
 from benches.model import SEED, extract  # noqa: E402
 from model.ideal import VREF, loop_code  # noqa: E402
 from model.loop import convert  # noqa: E402
-from model.spectrum import bin_powers  # noqa: E402
+from model.spectrum import bin_powers, enob, sfdr_db, sndr_db  # noqa: E402
 
 SAMPLES = 64
 RUNS = 4
@@ -98,9 +98,8 @@ def figures(codes, samples):
         raise ValueError("the record holds no signal at the input bin")
     if others.sum() <= 0:
         return math.inf, math.inf, math.inf
-    sndr = 10 * math.log10(power[signal - 1] / others.sum())
-    sfdr = 10 * math.log10(power[signal - 1] / others.max())
-    return sndr, sfdr, (sndr - 1.76) / 6.02
+    sndr = sndr_db(codes, signal)
+    return sndr, sfdr_db(codes, signal), enob(sndr)
 
 
 def run_one(first, count, samples, work, header, netlist, period, vdd):
