@@ -10,14 +10,15 @@ XMB7 vss ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 
 * 5 uA copies for the pfet bias branches
 XMB1 bias_p ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMB2 cascode_p ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* gm/ID 11, also the common-mode feedback reference level
-XMB3 bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* gm/ID 13, also the common-mode feedback reference level
+XMB3 bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * 5 uA into the nfet cascode diode
-XMB4 cascode_n bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* gm/ID 4, leaves 0.3 V across the sinks
-XMB5 cascode_n cascode_n vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=2.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
-* gm/ID 4, leaves 0.25 V across the folding sources
-XMB6 cascode_p cascode_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=3 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XMB4 cascode_n bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* gm/ID 4.7, leaves 0.3 V across the sinks and the rest of a 0.65 V output to the cascodes
+XMB5 cascode_n cascode_n vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=2.5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+* gm/ID 5.5. At 1.7 V and 85 C with fast transistors a 1.15 V output has 0.55 V above it,
+* which this splits as 0.33 V on the folding sources and 0.22 V on the pfet cascodes.
+XMB6 cascode_p cascode_p vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=3 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
 * Input pair and tail
 * gm/ID 17, 12 uA, weak inversion keeps 0.15 V on the tail at ss_cold; 200 uS is enough
@@ -31,18 +32,18 @@ XM3 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58
 * Folding sources
 * The common-mode feedback acts on the folding sources, so the sinks alone set the cascode
 * current. cmi gates a third of each source, enough to absorb the pfet to nfet mirror mismatch.
-* 15 uA fixed part, gm/ID 11, L 2 for output resistance
-XM4 fold_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=33 l=2 ad=9.57 as=9.57 pd=66.58 ps=66.58
-XM5 fold_n bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=33 l=2 ad=9.57 as=9.57 pd=66.58 ps=66.58
+* 15 uA fixed part, gm/ID 13, L 2 for output resistance; W for headroom at 1.7 V
+XM4 fold_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=66 l=2 ad=19.14 as=19.14 pd=132.58 ps=132.58
+XM5 fold_n bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=66 l=2 ad=19.14 as=19.14 pd=132.58 ps=132.58
 * 7 uA part under the common-mode feedback
-XM6 fold_p cmi vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XM7 fold_n cmi vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XM6 fold_p cmi vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XM7 fold_n cmi vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * Cascodes and sinks
-* 10 uA, L 0.75 puts the folding pole near 150 MHz; longer lost the phase margin and
-* shorter lost the 72 dB at ss_hot
-XM8 outp cascode_p fold_p vdd sky130_fd_pr__pfet_01v8 w=18 l=0.75 ad=5.22 as=5.22 pd=36.58 ps=36.58
-XM9 outn cascode_p fold_n vdd sky130_fd_pr__pfet_01v8 w=18 l=0.75 ad=5.22 as=5.22 pd=36.58 ps=36.58
+* 10 uA, gm/ID 16; L 0.75 keeps the folding pole near 150 MHz, and W keeps the vdsat
+* under 0.12 V at 1.7 V and 85 C
+XM8 outp cascode_p fold_p vdd sky130_fd_pr__pfet_01v8 w=36 l=0.75 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XM9 outn cascode_p fold_n vdd sky130_fd_pr__pfet_01v8 w=36 l=0.75 ad=10.44 as=10.44 pd=72.58 ps=72.58
 * gm/ID 17, 10 uA, L 2 for output resistance
 XM10 outp cascode_n sink_p vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XM11 outn cascode_n sink_n vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58

@@ -297,3 +297,8 @@ The architecture was reviewed before design work, then again after each amendmen
      - minor
      - no tolerance is loosened
      - conv_offset (rows converter_offset and converter_offset_code) and over_range's held droop
+   * - R71
+     - both OTAs lose their gain at 1.7 V and 85 C with a high bias current (64.5 dB at fast transistors, 62.1 dB at slow ones with low passives)
+     - serious
+     - wider folding sources and pfet cascodes, cascode bias split for that corner
+     - signoff/badc_cyclic10_crossings.toml (sha_ota and mdac_ota at three crossings)

@@ -36,6 +36,13 @@ ota_fc: pfet cascode in triode at ss_hot
 
 sha_ota and mdac_ota read 61 dB at ss_hot with 0.5 V of differential offset, against 84 dB at zero offset. The cascode bias diode left 0.40 V across the folding sources at 85 C, so at 1.15 V out the pfet cascode had 0.15 V against a saturation voltage of 0.18 V. A stronger cascode bias diode, pfet cascodes widened to 48 um, nfet cascodes widened to 16 um and a stronger sink-side diode give 80.5 dB there.
 
+ota_fc: pfet cascode in triode at 1.7 V and 85 C with a high bias current
+--------------------------------------------------------------------------
+
+At 1.7 V and 85 C with 0.5 V of differential output, sha_ota and mdac_ota read 64.5 dB with fast transistors and low passives, 70.6 dB with typical transistors and 62.1 dB with slow transistors and low passives, against 77 dB at zero output. The specification's corners pair 1.7 V only with slow transistors and high passives, where the bias generator gives its least current, so no row ran there. At 7.1 uA of bias the cascode bias diode left 0.37 V across the folding sources and 0.18 V across the pfet cascodes at 1.15 V out (vdsat 0.15 V), and with slow transistors the nfet cascodes kept only 0.22 V at 0.65 V out.
+
+A wider bias diode alone moved the problem to the folding sources, whose output conductance doubled below about 1.8 times their vdsat, and gave 70.1 dB at best (three widths, scratch runs of the fixture on the schematic). The folding sources, their bias diodes and the pfet cascodes are now twice as wide, which lowers their saturation voltages, XMB6 (3.5/3 um) splits the 0.55 V as 0.33 V on the sources and 0.22 V on the cascodes, and XMB5 (0.75/2.5 um) gives the nfet cascodes more of the lower end. signoff/badc_cyclic10_crossings.toml holds both gains at 72 dB at the three crossings, where they now read 74.1 to 75.9 dB. The cascode_length fault now types 0.3 um, since 0.5 um no longer takes the gain under 72 dB and 0.25 um leaves no operating point.
+
 comparator: hysteresis from the SR latch load
 ---------------------------------------------
 

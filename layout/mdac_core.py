@@ -40,7 +40,7 @@ SM_TRACK = 7.5
 # smp's drop beside the storage pair, in the side gap
 SM_DROP = 2.4
 # smp crosses the OTA on met4 between its side pins' clock tracks and its top vss line
-OTA_ENTRY = 45.5
+OTA_ENTRY = 57.8
 # the entry's shield over the band's outer switches, from clear of the cmo line to the vss strap,
 # and from 0.4 um below the entry to 1.2 um above it, over the nfets' inner strips (reset_b on
 # the left, cmo on the right), which a shield of the entry's own height left 10 and 12 aF apart

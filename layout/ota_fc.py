@@ -15,14 +15,14 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 # Device kinds: one generated cell each. Total W and L follow cells/ota_fc.sp; nf splits W into fingers.
 KINDS = {
-    "p_fold": (PFET, dict(w=8.25, l=2, nf=4, topc=0)),      # XM4/XM5 w=33
-    "p_cmfb": (PFET, dict(w=7.5, l=2, nf=2, topc=0)),       # XM6/XM7 w=15
-    "p_b34": (PFET, dict(w=5, l=2, nf=2, topc=0)),          # XMB3/XMB4 w=10
-    "p_b6": (PFET, dict(w=2.1, l=3, nf=1, topc=0)),         # XMB6
-    "p_casc": (PFET, dict(w=4.5, l=0.75, nf=4, botc=0)),    # XM8/XM9 w=18
+    "p_fold": (PFET, dict(w=16.5, l=2, nf=4, topc=0)),      # XM4/XM5 w=66
+    "p_cmfb": (PFET, dict(w=15, l=2, nf=2, topc=0)),        # XM6/XM7 w=30
+    "p_b34": (PFET, dict(w=10, l=2, nf=2, topc=0)),         # XMB3/XMB4 w=20
+    "p_b6": (PFET, dict(w=3.5, l=3, nf=1, topc=0)),         # XMB6
+    "p_casc": (PFET, dict(w=9, l=0.75, nf=4, botc=0)),      # XM8/XM9 w=36
     "n_in": (NFET, dict(w=5, l=1, nf=2, botc=0)),           # XM1/XM2 w=10
     "n_casc": (NFET, dict(w=4, l=2, nf=4, topc=0)),         # XM10/XM11 w=16
-    "n_b5": (NFET, dict(w=0.6, l=2.5, nf=1, topc=0)),       # XMB5
+    "n_b5": (NFET, dict(w=0.75, l=2.5, nf=1, topc=0)),     # XMB5
     "n_sink": (NFET, dict(w=5, l=1, nf=2, botc=0)),         # XM12/XM13 w=10
     "n_tail": (NFET, dict(w=12, l=1, nf=2, botc=0)),        # XM3 w=24, two wide fingers (narrow ones lose current)
     "n_b": (NFET, dict(w=5, l=1, nf=1, botc=0)),            # XMB0-XMB2, XMB7
