@@ -30,9 +30,9 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Each configuration runs whole. The last line of each run is its verdict.
-# Four simulations run at a time. On one 8-core machine four converter decks side by side took
-# 46 s each and eight took 105 s each, so eight finish fewer runs an hour than four.
-JOBS ?= 4
+# One simulation a core, at most four. On one 8-core machine four converter decks side by side
+# took 46 s each and eight took 105 s each, so eight finish fewer runs an hour than four.
+JOBS ?= $(shell cores=$$(nproc); [ $$cores -gt 4 ] && cores=4; echo $$cores)
 signoff:
 	@for config in $(SIGNOFF_CONFIGS); do signoff run -j $(JOBS) $$config || exit 1; done
 

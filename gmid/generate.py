@@ -55,7 +55,11 @@ def read_points(path, names):
 def sweep(corner, temperature, folder):
     """Runs one corner and temperature for every length: drain currents, gm, Cgg and gds of each
     device at each gate voltage."""
+    # Each sweep has its own folder, because ngspice reads .spiceinit as it starts, and one
+    # sweep rewriting a shared file while another starts left the second without num_threads.
     stem = f"{corner}_{temperature}"
+    folder = folder / stem
+    folder.mkdir()
     output = folder / f"{stem}_dc.txt"
     gate_points, drain_points = folder / f"{stem}_gate.txt", folder / f"{stem}_drain.txt"
     words = [("CORNERLIB", LIBRARY), ("CORNER", corner), ("TEMPERATURE", temperature), ("OUTPUT", output),
