@@ -297,6 +297,66 @@ The architecture was reviewed before design work, then again after each amendmen
      - minor
      - no tolerance is loosened
      - conv_offset (rows converter_offset and converter_offset_code) and over_range's held droop
+   * - R59
+     - both amplifiers' thermal noise factor is 2.3 against a budget of 2, so the model misses its 58 dB design target at ff_hot
+     - serious
+     - sinks and folding sources in strong inversion, sized at ss_cold, and the input pair's area for its flicker noise
+     - not built yet: a noise-factor row on both OTA benches stands in signoff/pending (amplifier/noise_factor), beside model/design_target
+   * - R60
+     - CI may not land on a two-core machine within its 120 minutes
+     - serious
+     - a budget of 11,000 s of summed run time, the ten inputs back to back in one converter run a corner, and make running one simulation a core, at most four
+     - the README's sum and a clean-clone CI; the back-to-back converter run waits for the locked function rows to drop their ten `at` values and stands in signoff/pending (conv/back_to_back)
+   * - R61
+     - capacitor mismatch was never put through the main figure
+     - minor
+     - a one-core ratio deck at 30 seeds, and the model's SNDR at the worst corner with the ratio moved by 3 sigma
+     - not built yet (signoff/pending, mdac_ratio/mismatch)
+   * - R62
+     - with the ten inputs as `at` values a back-to-back sequence in every run would cost about 25,000 s
+     - serious
+     - the locked rows drop their `at` values, as in R60
+     - as R60
+   * - R63
+     - after power-down the common-mode feedback would start 0.6 V off
+     - serious
+     - the amplifiers' reset is released with the logic's synchronised release, after the bias has settled
+     - not built yet: the wake bench stands in signoff/pending (power_down/wake)
+   * - R64
+     - holding the start-up off by clamping nbias would turn it on
+     - serious
+     - a series switch gated by EN in the start-up's kick path, and no clamp that arms it
+     - not built yet (signoff/pending, power_down/current)
+   * - R65
+     - the noise targets of the first amended plan were out of reach
+     - serious
+     - targets of 240 uVrms at tt, 280 uVrms at every corner and 58.5 dB at the worst corner
+     - not built yet, as R59
+   * - R66
+     - a ladder fault could not move an algebraic sum of the sources' currents
+     - serious
+     - the power-down figure is the sum of the sources' magnitudes
+     - not built yet (signoff/pending, power_down/current)
+   * - R67
+     - at 0.35 mW the wake energy exceeds 5 nJ
+     - minor
+     - power at most 0.32 mW
+     - power at tt (0.256 mW), and the wake bench once built
+   * - R68
+     - the logic draws nothing in the d_cosim run
+     - minor
+     - the power-down row is for the transistors, with the logic's leakage beside it in the datasheet
+     - not built yet (signoff/pending, power_down/current)
+   * - R69
+     - a channel change at the capture edge could sample a channel that was never asked for
+     - minor
+     - CH may change only while VALID is high, and CHOUT names the channel of every code
+     - not built yet (signoff/pending, multiplexer)
+   * - R70
+     - the gm/ID rebuild could differ from run to run, since three sweeps shared one .spiceinit
+     - serious
+     - each sweep runs in its own folder
+     - the [[rebuilt]] check of signoff/badc_cyclic10.toml
    * - R71
      - both OTAs lose their gain at 1.7 V and 85 C with a high bias current (64.5 dB at fast transistors, 62.1 dB at slow ones with low passives)
      - serious
