@@ -116,3 +116,29 @@ Fast transistors at low supply and cold
 ---------------------------------------
 
 The fast corner at low supply and cold, ff at -40 C and 1.7 V with low resistance and capacitance, was also run with clkgen's bench alone (`signoff sim signoff/badc_cyclic10.toml clkgen --corner ff_cold --at vdd=1.7`). p2e now leads p2 by 6.06 ns, and pc rises 0.28 ns after p2e and 5.78 ns before p2 falls, so the decision margin is missed there by 0.22 ns. This is harmless. The comparators decide in about 1 ns at a fast corner (0.85 ns at 1 mV at tt, run: comparator), so they latch more than 4 ns before the SHA stops holding.
+
+Hot at low supply with a high bias current
+------------------------------------------
+
+The bias generator gives the most current at 85 C with low resistance, 7.1 uA with fast transistors and 7.4 uA with slow ones against 5.1 uA at tt, and the amplifiers' devices then need the most headroom, which is least at 1.7 V. At 0.5 V of differential output the first drawn OTA read 64.5 dB at ff, 1.7 V and 85 C with low passives, 70.6 dB at tt, 1.7 V and 85 C, and 62.1 dB at ss, 1.7 V and 85 C with low passives, because the pfet cascodes (at the 1.15 V end) and the nfet cascodes (at the 0.65 V end) left saturation (doc/failures.rst). The folding sources and the pfet cascodes are now twice as wide, and the two cascode bias diodes split the headroom for that corner.
+
+These three crossings are rows of their own in signoff/badc_cyclic10_crossings.toml, which CI runs, with both gain benches unchanged and held at 72 dB. Run: `signoff run -j 4 signoff/badc_cyclic10_crossings.toml` (3 s), on the extracted OTA with the bias generator from its schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ff_hot_1v7
+     - tt_hot_1v7
+     - ss_hot_1v7_low
+   * - SHA OTA gain
+     - >= 72 dB
+     - 74.42 dB
+     - 75.91 dB
+     - 74.09 dB
+   * - MDAC OTA gain
+     - >= 72 dB
+     - 74.42 dB
+     - 75.91 dB
+     - 74.09 dB
