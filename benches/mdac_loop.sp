@@ -62,6 +62,9 @@ foreach index 1 2 3
 .include benches/loop_gain.ctl
 end
 
+* DC gain in place, in the storage case
+.include benches/dc_gain.ctl
+
 echo "pm_deg = $worst"
 echo "cm_pm_deg = $worst_cm"
 .endc
