@@ -145,3 +145,13 @@ model: the noise estimate over the plan's 200 uVrms
 ---------------------------------------------------
 
 The plan put the input-referred noise at 200 to 233 uVrms, from the kT/C of every pass (149 uVrms) and the amplifiers' noise during offset storage and hold. The model bench's .noise of each phase's network gives 231 to 339 uVrms over the corners, 286 uVrms at tt, of which the kT/C part is only 87 to 117 uVrms and the amplifiers' part 214 to 318 uVrms (run: model). Flicker noise is a large share of the amplifiers' part, and the integral counts it from a tenth of the clock rate up, an assumption about how much of it the offset storage of every cycle removes. The SNDR still meets the specification's 56 dB at every corner, but ff_hot misses the 58 dB design target by 0.5 dB. Not fixed yet: the next step is a .noise run with the offset storage's sampled-data transfer applied, to replace the assumed lower end, and then a larger input pair in ota_fc if the amplifiers' part stands.
+
+sha_sc and mdac_core: rail-side body switches alone left the gain in place short
+---------------------------------------------------------------------------------
+
+At ff_hot the loop benches gave each amplifier 70.2 dB of DC gain in place at 0.5 V of differential output, against 76.8 dB for the OTA alone (sha_ota, mdac_ota) and the specification's 72 dB. Every switched body has two body switches, one to the signal and one to the rail, and whichever of them is open has about 0.95 V across it between an amplifier node and a rail. The off-state leakage of a 0.15 um pfet at 85 C rises steeply with that voltage, so every open body switch is a conductance on the output. The first repair made only the rail-side body switches 1 um long (12 in mdac_core, 16 in sha_sc), the ones that are open while their switch conducts. On the redrawn core it gave 71.9 dB (73.3 dB at 0 V), still short, because the signal-side body switches of the switches that are open load the same nodes. In the SHA's offset storage these are the bodies of its own flip switches and of the MDAC's sampling switches, and in the MDAC's those of its flip switches and of the SHA's residue switches. With the signal-side body switches 1 um long as well, both amplifiers give 76.8 dB in place at ff_hot, which is their gain alone, and 78.7 dB at tt (run: sha_loop and mdac_loop).
+
+layout/switches.py: met4 spacing at the bus pins
+------------------------------------------------
+
+With the longer body switches the switch half became 1.7 um wider and its met4 columns were claimed in a new order. Two bus pins (selz and vcm) came 0.74 um apart and the two plate pins (cs and cf) 0.70 um apart, so the core's 0.6 um via pad on one column stood 0.24 um from the next column, and both DRC decks found met4 spacing errors. The script now keeps pins that leave by the same edge 0.8 um apart, which draws the earlier half unchanged, and the core is DRC and LVS clean.

@@ -43,6 +43,10 @@ DEVICES = {
     "XMBZPP2": ("p", 0.84, "vdd", "selz", "bzp"),
 }
 
+# Body switches on the OTA's nodes are 1 um long, as in mdac_core.sp
+LENGTHS = {name: 1 for name in ("XMBXPN1", "XMBXPN2", "XMBXPP1", "XMBXPP2", "XMBN1", "XMBN2", "XMBP1",
+                                "XMBP2", "XMBFPN1", "XMBFPN2", "XMBFPP1", "XMBFPP2")}
+
 # Two bands, each an nfet row, a channel and a pfet row, left (outer edge) to right (inner edge).
 # The upper band is mirrored so that the pfet rows meet in the middle. Each run is
 # (well net, or None for the substrate, and its devices and taps).
@@ -176,11 +180,26 @@ def contact_block(cell, licons, x, y):
     return cx, cy
 
 
+def length(name):
+    return LENGTHS.get(name, 0.15)
+
+
+def size_of(name):
+    kind, w = DEVICES[name][:2]
+    return kind, w, length(name)
+
+
+def cell_name(size):
+    kind, w, l = size
+    name = f"sw_{kind}{str(w).replace('.', 'p')}"
+    return name if l == 0.15 else f"{name}_l{str(l).replace('.', 'p')}"
+
+
 def draw_switch_half(workdir):
-    sizes = sorted({(kind, w) for kind, w, *_ in DEVICES.values()})
-    names = {size: f"sw_{size[0]}{str(size[1]).replace('.', 'p')}" for size in sizes}
+    sizes = sorted({size_of(name) for name in DEVICES})
+    names = {size: cell_name(size) for size in sizes}
     generators = {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8"}
-    library = kit.draw_devices({names[size]: (generators[size[0]], {"w": size[1], "l": 0.15, "nf": 1,
+    library = kit.draw_devices({names[size]: (generators[size[0]], {"w": size[1], "l": size[2], "nf": 1,
                                                                      "m": 1, "guard": 0})
                                 for size in sizes}, workdir)
     cells = {cell.name: cell for cell in library.cells}
@@ -197,7 +216,7 @@ def draw_switch_half(workdir):
         # nfets reach up to the channel and pfets down, each riser foot on met2
         def place_device(cell, name, x, y):
             kind, w, left, gate, right = DEVICES[name]
-            device = cells[names[(kind, w)]]
+            device = cells[names[size_of(name)]]
             strip_left, strip_right, pad_bottom, pad_top = metal1_of(device)
             half = "lower" if kind == "n" else "upper"
             if name in SPLIT:
@@ -240,7 +259,7 @@ def draw_switch_half(workdir):
             box(cell, kit.MET1, gx - 0.16, gy - 0.13, gx + 0.16, gy + 0.13)
             box(cell, kit.MET2, gx - 0.14, gy - 0.16, gx + 0.14, gy + 0.16)
             terminals[half].append((gx, gy, gate))
-            return x + (0.73 if kind == "n" else 0.91)
+            return x + (0.73 if kind == "n" else 0.91) + length(name) - 0.15
 
         def place_tap(cell, net, kind, x, y0, y1, half):
             cx, bottom, top_end = tap_column(cell, x, y0, y1, kind)
@@ -263,7 +282,7 @@ def draw_switch_half(workdir):
                     # nfets are aligned at the top and pfets at the bottom, next to the channel
                     right = place_device(cell, item, x, y + (tall - w if kind == "n" else 0))
                     left = (x if kind == "n" else x + 0.18) if left is None else left
-                    x += PITCH[kind]
+                    x += PITCH[kind] + length(item) - 0.15
             return left, right, x
 
         def tallest(row):
@@ -332,12 +351,19 @@ def draw_switch_half(workdir):
                 tracks.setdefault(net, []).append((index, half))
     columns = {}
 
+    # two pins that leave by the same edge keep the core's 0.6 um via pad on one clear of the
+    # other's column
+    def spacing(net, other):
+        same_edge = any(net in edge and other in edge for edge in (BOTTOM_PINS, TOP_PINS))
+        return 0.8 if same_edge else 0.7
+
     def claim(net, prefer, limit=None):
         for step in range(80):
             for x in (prefer + 0.7 * step, prefer - 0.7 * step):
                 if limit is not None and x > limit:
                     continue
-                if 0.5 <= x <= width - 0.5 and all(abs(x - other) >= 0.7 for other in columns.values()):
+                if 0.5 <= x <= width - 0.5 and all(abs(x - position) >= spacing(net, other)
+                                                   for other, position in columns.items()):
                     columns[net] = round(x, 3)
                     return
         raise RuntimeError(f"no met4 column for {net}")
