@@ -122,7 +122,7 @@ Hot at low supply with a high bias current
 
 The bias generator gives the most current at 85 C with low resistance, 7.1 uA with fast transistors and 7.4 uA with slow ones against 5.1 uA at tt, and the amplifiers' devices then need the most headroom, which is least at 1.7 V. At 0.5 V of differential output the first drawn OTA read 64.5 dB at ff, 1.7 V and 85 C with low passives, 70.6 dB at tt, 1.7 V and 85 C, and 62.1 dB at ss, 1.7 V and 85 C with low passives, because the pfet cascodes (at the 1.15 V end) and the nfet cascodes (at the 0.65 V end) left saturation (doc/failures.rst). The folding sources and the pfet cascodes are now twice as wide, and the two cascode bias diodes split the headroom for that corner.
 
-These three crossings are rows of their own in signoff/badc_cyclic10_crossings.toml, which CI runs, with both gain benches unchanged and held at 72 dB. Run: `signoff run -j 4 signoff/badc_cyclic10_crossings.toml` (3 s), on the extracted OTA with the bias generator from its schematic.
+These three crossings are rows of their own in signoff/badc_cyclic10_crossings.toml, which CI runs. Both gain benches run there unchanged, and so do both loop benches, which read each amplifier's gain in place with every switch on its nodes. Every gain is held at 72 dB. Run: `signoff run -j 6 signoff/badc_cyclic10_crossings.toml` (31 s), on the extracted OTA and MDAC core with the other blocks from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +142,25 @@ These three crossings are rows of their own in signoff/badc_cyclic10_crossings.t
      - 74.42 dB
      - 75.91 dB
      - 74.09 dB
+   * - SHA OTA gain in place
+     - >= 72 dB
+     - 74.42 dB
+     - 75.91 dB
+     - 74.08 dB
+   * - MDAC OTA gain in place
+     - >= 72 dB
+     - 74.42 dB
+     - 75.91 dB
+     - 74.08 dB
+   * - SHA phase margin, differential and common mode
+     - >= 60 and 45 deg
+     - 83.6 and 99.2 deg
+     - 83.5 and 97.9 deg
+     - 81.3 and 107.7 deg
+   * - MDAC phase margin, differential and common mode
+     - >= 60 and 45 deg
+     - 81.8 and 107.0 deg
+     - 81.8 and 107.6 deg
+     - 77.7 and 109.3 deg
+
+The phase margins are printed by the same runs and are not rows of that configuration.

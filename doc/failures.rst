@@ -162,3 +162,8 @@ layout/switches.py: met4 spacing at the bus pins
 ------------------------------------------------
 
 With the longer body switches the switch half became 1.7 um wider and its met4 columns were claimed in a new order. Two bus pins (selz and vcm) came 0.74 um apart and the two plate pins (cs and cf) 0.70 um apart, so the core's 0.6 um via pad on one column stood 0.24 um from the next column, and both DRC decks found met4 spacing errors. The script now keeps pins that leave by the same edge 0.8 um apart, which draws the earlier half unchanged, and the core is DRC and LVS clean.
+
+mdac_core: vrefp and vrefn apart to vss after the OTA grew
+----------------------------------------------------------
+
+Once the OTA was 12.3 um taller, the switch halves and the array moved up by as much, and the coupling table found vrefp 15.7 aF short of vrefn to vss, against 5.2 aF before. The array's vss drop stands outside the p half alone. A vss stub of the same length outside the n half overshot to 17.5 aF the other way, and one of half that length to 18.0 aF, so the difference comes from where the stub meets the bus and not from its length beside the half. Both stubs were left out. A mismatch of the references' capacitance to vss moves no charge on a summing node, since both references are held by their sources and decoupling, and the item stays on signoff/pending with the other two.
