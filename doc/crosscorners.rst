@@ -6,7 +6,7 @@ The specification's corners pair slow transistors with low supply and fast ones 
 Results
 -------
 
-Run: `signoff run -j 2 crosscorners/badc_cyclic10_cross.toml`, which is what `make crosscorners` runs, limited to two cores (104 s), after the clkgen change below, with ota_fc and mdac_core simulated from their extraction and the other blocks from their schematics. Every row holds at both crossings.
+Run: `signoff run -j 6 crosscorners/badc_cyclic10_cross.toml` at 631c6c4 (39 s; `make crosscorners` runs the same configuration), with ota_fc and mdac_core simulated from their extraction and the other blocks from their schematics. Every row holds at both crossings.
 
 .. list-table::
    :header-rows: 1
@@ -17,8 +17,8 @@ Run: `signoff run -j 2 crosscorners/badc_cyclic10_cross.toml`, which is what `ma
      - ff_hot_low
    * - MDAC OTA gain
      - >= 72 dB
-     - 80.5 dB
-     - 74.0 dB
+     - 79.8 dB
+     - 76.2 dB
    * - MDAC input-pair gm
      - >= 150 uS
      - 229 uS
@@ -29,16 +29,16 @@ Run: `signoff run -j 2 crosscorners/badc_cyclic10_cross.toml`, which is what `ma
      - 0.26 us
    * - SHA phase margin, differential and common mode
      - >= 60 and 45 deg
-     - 85.1 and 99.1 deg
-     - 86.4 and 95.3 deg
+     - 83.0 and 99.8 deg
+     - 84.9 and 94.7 deg
    * - MDAC phase margin, differential and common mode
      - >= 60 and 45 deg
-     - 82.9 and 107.8 deg
-     - 86.1 and 109.5 deg
+     - 81.0 and 106.8 deg
+     - 84.7 and 107.9 deg
    * - Gain-of-two ratio error
      - <= 0.05%
-     - 0.0095%
-     - 0.0059%
+     - 0.0187%
+     - 0.0173%
    * - Non-overlap gap
      - 4 to 10 ns
      - 5.05 ns

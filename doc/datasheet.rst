@@ -76,26 +76,26 @@ Every figure below is from the clean-clone CI run named in the README, except wh
      - Run
    * - SNDR at fin = 2039/4096 fs, -0.5 dBFS
      - >= 56 dB
-     - 58.3 dB
-     - 57.5 dB (ff_hot)
+     - 58.2 dB
+     - 57.4 dB (ff_hot)
      - model
      - model
    * - ENOB
      -
-     - 9.39
-     - 9.26 (ff_hot)
+     - 9.37
+     - 9.24 (ff_hot)
      - model
      - model
    * - INL, best fit
      - within 0.5 LSB (stretch)
-     - 0.27 LSB
-     - 0.35 LSB (ss_hot)
+     - 0.30 LSB
+     - 0.36 LSB (ss_hot)
      - model
      - model
    * - Input-referred noise (estimate)
      - 200 uVrms (design target)
-     - 286 uVrms
-     - 339 uVrms (ff_hot)
+     - 290 uVrms
+     - 344 uVrms (ff_hot)
      - model, from .noise
      - model
    * - Code error on ten DC inputs
@@ -112,32 +112,38 @@ Every figure below is from the clean-clone CI run named in the README, except wh
      - conv
    * - Offset, mean +- 3 sigma, 30 seeds
      - within +-3 mV
-     - -0.188 to +0.181 mV
+     - -0.230 to +0.250 mV
      - (tt only)
      - extracted
      - offset
    * - Supply and reference power
      - <= 0.6 mW
-     - 0.256 mW
+     - 0.257 mW
      - (tt only)
      - extracted
      - power
    * - MDAC OTA gain
      - >= 72 dB
-     - 78.7 dB
-     - 73.4 dB (ss_hot)
+     - 78.5 dB
+     - 76.7 dB (ss_hot)
      - extracted
      - mdac_ota
+   * - MDAC OTA gain in place, every switch on its nodes
+     - >= 72 dB
+     - 78.5 dB
+     - 76.7 dB (ss_hot)
+     - extracted
+     - mdac_loop
    * - MDAC settling error at 350 ns
      - <= 0.49 mV
-     - 0.020 mV
-     - 0.220 mV (ss_cold)
+     - 0.031 mV
+     - 0.158 mV (ss_cold)
      - extracted
      - mdac_settle
    * - Gain-of-two ratio error
      - <= 0.05%
      - 0.019%
-     - 0.023% (ff_hot)
+     - 0.022% (ff_hot)
      - extracted
      - mdac_ratio
 
@@ -146,7 +152,7 @@ The README's results table holds every row of the specification and the project'
 Dynamic performance
 -------------------
 
-The model converts a 4096-point coherent sine at fin = 2039/4096 x fs and -0.5 dBFS, with the noise of every pass drawn from a fixed seed, and reads SNDR from the one-sided FFT with the signal in its own bin and DC left out. Its INL and DNL come from the histogram of a ramp of 16 steps a code over +-0.6 V, best fit. The figures are from the model bench in the clean-clone CI run of 2cc0b46 (run: model).
+The model converts a 4096-point coherent sine at fin = 2039/4096 x fs and -0.5 dBFS, with the noise of every pass drawn from a fixed seed, and reads SNDR from the one-sided FFT with the signal in its own bin and DC left out. Its INL and DNL come from the histogram of a ramp of 16 steps a code over +-0.6 V, best fit. The figures are from the model bench in the clean-clone CI run of 631c6c4 (run: model).
 
 .. list-table::
    :header-rows: 1
@@ -159,50 +165,50 @@ The model converts a 4096-point coherent sine at fin = 2039/4096 x fs and -0.5 d
      - DNL
      - Noise (estimate)
    * - tt
-     - 58.32 dB
-     - 74.9 dB
-     - 9.39
-     - 0.27 LSB
-     - 0.19 LSB
-     - 286 uVrms
-   * - ss_cold
-     - 59.09 dB
-     - 74.1 dB
-     - 9.52
-     - 0.27 LSB
-     - 0.19 LSB
-     - 231 uVrms
-   * - ss_hot
-     - 58.13 dB
-     - 72.7 dB
-     - 9.36
-     - 0.35 LSB
-     - 0.25 LSB
-     - 293 uVrms
-   * - ff_cold
-     - 58.58 dB
-     - 77.5 dB
-     - 9.44
-     - 0.18 LSB
-     - 0.19 LSB
-     - 270 uVrms
-   * - ff_hot
-     - 57.50 dB
-     - 72.5 dB
-     - 9.26
+     - 58.17 dB
+     - 72.1 dB
+     - 9.37
      - 0.30 LSB
      - 0.25 LSB
-     - 339 uVrms
+     - 290 uVrms
+   * - ss_cold
+     - 58.99 dB
+     - 71.9 dB
+     - 9.51
+     - 0.33 LSB
+     - 0.25 LSB
+     - 234 uVrms
+   * - ss_hot
+     - 58.05 dB
+     - 71.6 dB
+     - 9.35
+     - 0.36 LSB
+     - 0.25 LSB
+     - 297 uVrms
+   * - ff_cold
+     - 58.51 dB
+     - 74.5 dB
+     - 9.43
+     - 0.24 LSB
+     - 0.19 LSB
+     - 274 uVrms
+   * - ff_hot
+     - 57.38 dB
+     - 71.5 dB
+     - 9.24
+     - 0.31 LSB
+     - 0.25 LSB
+     - 344 uVrms
 
-SNDR is met at every corner with 1.5 dB to spare at the worst, ff_hot, which misses the 58 dB design target by 0.5 dB because its noise is the highest. doc/spectrum.png shows the model's spectrum at ff_hot, and doc/transfer_inl.png its transfer, INL and DNL there. The INL comes from the static errors of the error budget below, the largest of which is the SHA's hold gain (0.99957 at ff_hot), which scales each pass's residue a little short of two.
+SNDR is met at every corner with 1.4 dB to spare at the worst, ff_hot, which misses the 58 dB design target by 0.6 dB because its noise is the highest. doc/spectrum.png shows the model's spectrum at ff_hot as it was at 2cc0b46 (57.50 dB), and doc/transfer_inl.png its transfer, INL and DNL there. The INL comes from the static errors of the error budget below, the largest of which is the SHA's hold gain (0.99950 at ff_hot), which scales each pass's residue a little short of two.
 
-doc/transfer_inl.png, doc/spectrum.png and doc/settling.png are drawn by tools/plot_datasheet.py from the run folder of the CI run of 2cc0b46 and the codes of `make spectrum`, and doc/layout.png by tools/plot_layout.py from the GDS.
+doc/transfer_inl.png and doc/settling.png are drawn by tools/plot_datasheet.py from the run folder of the CI run of 631c6c4, and doc/spectrum.png from that of 2cc0b46 and the codes of `make spectrum` there, and doc/layout.png by tools/plot_layout.py from the GDS.
 
 .. image:: transfer_inl.png
 
 .. image:: spectrum.png
 
-The model and the transistors agree on the ten DC inputs within 1 LSB at every corner (run: conv). conv's model half runs the ratio and gain .ac decks, the ladder's operating point and one settling case at the input's own step at the run's corner, and takes the SHA's hold gain, the comparators' offsets and the stage offset as ideal, because their decks take 10 to 40 s each and only the model bench runs them. Where the transistor code is 1 LSB from the ideal loop (-0.05 V at ss_cold and ff_hot, 0.25 V at ff_hot), the model gives the ideal code.
+The model and the transistors agree on the ten DC inputs within 1 LSB at every corner (run: conv). conv's model half runs the ratio and gain .ac decks, the ladder's operating point and one settling case at the input's own step at the run's corner, and takes the SHA's hold gain, the comparators' offsets and the stage offset as ideal, because their decks take 10 to 40 s each and only the model bench runs them. Where the transistor code is 1 LSB from the ideal loop (-0.05 V at ss_cold), the model gives the ideal code.
 
 `make spectrum`, outside CI, converts a 64-point coherent sine at fin = 31/64 x fs and -0.5 dBFS through the transistor converter at tt and at ff_hot, in four runs of 16 conversions back to back, and prints the SNDR, SFDR and ENOB of the codes beside the model's with that corner's parameters and the ideal loop's on the same 64 samples. The right half of doc/spectrum.png shows the transistor spectra.
 
@@ -245,7 +251,7 @@ The model and the transistors agree on the ten DC inputs within 1 LSB at every c
      - 68.3 dB
      - 9.82
 
-(runs: `make spectrum` at 2cc0b46, tt and ff_hot, 42.6 and 41.2 s of simulation a conversion). A transient run carries no device noise, so the transistor codes compare with the model without noise: they differ by 1 LSB at most on the 64 samples at both corners, and the transistors differ from the ideal loop by 1 LSB at most. A 64-sample record holds about 5 LSB squared of quantization error, so one code 1 LSB off moves its SNDR by up to about 1 dB, and the transistors and the quiet model can read above the ideal loop. The model with its noise reads 4.3 and 6.0 dB under the quiet model, and its 57.92 dB at ff_hot is near the 57.50 dB of the 4096-point record.
+(runs: `make spectrum` at 2cc0b46, tt and ff_hot, 42.6 and 41.2 s of simulation a conversion, before both amplifiers were widened for headroom and their body switches lengthened, and not run since). A transient run carries no device noise, so the transistor codes compare with the model without noise: they differ by 1 LSB at most on the 64 samples at both corners, and the transistors differ from the ideal loop by 1 LSB at most. A 64-sample record holds about 5 LSB squared of quantization error, so one code 1 LSB off moves its SNDR by up to about 1 dB, and the transistors and the quiet model can read above the ideal loop. The model with its noise reads 4.3 and 6.0 dB under the quiet model, and its 57.92 dB at ff_hot was near the 57.50 dB that the 4096-point record gave at 2cc0b46.
 
 Error budget
 ------------
@@ -259,38 +265,38 @@ The model bench prints each error referred to the input as an rms voltage: each 
      - tt (uVrms)
      - ff_hot (uVrms)
    * - SHA hold gain
-     - 31.6
-     - 41.1
+     - 54.2
+     - 48.4
    * - MDAC ratio
-     - 18.0
-     - 21.2
+     - 17.4
+     - 20.4
    * - Finite OTA gain
-     - 23.6
-     - 28.1
+     - 24.6
+     - 27.4
    * - Incomplete settling
-     - 0.5
-     - 0.0
+     - 0.6
+     - 0.1
    * - Offset (a DC shift, no SNDR cost)
      - 0.0
      - 0.0
    * - Noise of the first sample (kT/C and OTA)
-     - 231.1
-     - 273.6
+     - 234.5
+     - 278.2
    * - Noise of the later passes (kT/C and OTA)
-     - 169.2
-     - 199.9
+     - 171.3
+     - 202.7
    * - Quantization (LSB / sqrt 12)
-     - 282.2
+     - 282.3
      - 282.2
    * - Total
-     - 404.4
-     - 444.3
+     - 409.7
+     - 449.1
    * - SNDR from the budget
-     - 58.33 dB
-     - 57.52 dB
+     - 58.22 dB
+     - 57.42 dB
    * - SNDR of the model's FFT
-     - 58.32 dB
-     - 57.50 dB
+     - 58.17 dB
+     - 57.38 dB
 
 The static errors take under 0.1 dB of SNDR. Noise and quantization set it.
 
@@ -308,18 +314,18 @@ The noise is an estimate from .noise of each phase's network at its operating po
      - Total (uVrms)
    * - SHA sampling VIN (p1)
      - 69
-     - 133
-     - 150
+     - 136
+     - 152
    * - MDAC sampling x (p2)
      - 55
-     - 167
-     - 175
+     - 169
+     - 178
    * - SHA sampling the residue (p1)
      - 61
-     - 226
-     - 234
+     - 229
+     - 237
 
-Referred to the input, the total is 286 uVrms at tt (kT/C 100, OTA 268) and 231 to 339 uVrms over the corners, the highest at ff_hot (run: model). That misses the plan's target of 200 uVrms. The amplifiers' noise dominates, with flicker noise a large share of it, so a larger input pair or a higher lower end of the integral, if the offset storage supports one, is where the next 1 dB would come from.
+Referred to the input, the total is 290 uVrms at tt (kT/C 101, OTA 272) and 234 to 344 uVrms over the corners, the highest at ff_hot (run: model). The folding sources were widened for headroom at 1.7 V and 85 C, which raised their gm and so their noise, by about 4 uVrms at tt. That misses the plan's target of 200 uVrms. The amplifiers' noise dominates, with flicker noise a large share of it, so a larger input pair or a higher lower end of the integral, if the offset storage supports one, is where the next 1 dB would come from.
 
 Source impedances
 -----------------
@@ -342,11 +348,11 @@ The references and VCM reach the core through rs_ref = 100 ohm in every bench, a
      - 973
      - 973
    * - 3 kohm
-     - 496.22 mV
+     - 496.15 mV
      - 975
      - 975
 
-(run: conv at tt and 0.45 V with rs_ref of 100, 1000 and 3000 ohm, `signoff sim --at`). The drop is 1.3 uA times rs_ref, so a reference source of up to 1 kohm costs about 1 LSB at full scale. The input is sampled through rs_in = 1 kohm in every bench, and every code there is within 1 LSB of the ideal loop.
+(run: conv at tt and 0.45 V with rs_ref of 100, 1000 and 3000 ohm, `signoff sim --at`, at 631c6c4). The drop is 1.3 uA times rs_ref, so a reference source of up to 1 kohm costs about 1 LSB at full scale. The input is sampled through rs_in = 1 kohm in every bench, and every code there is within 1 LSB of the ideal loop.
 
 Operation
 ---------
@@ -360,14 +366,14 @@ For an ideal stage the code is floor(Vin/LSB + 512) with LSB = 2 x VREF / 1024 =
 Offset
 ------
 
-Both amplifiers store their offsets, so what is left is charge injection and the mismatch of the switches and capacitors. The stage's one-pass residue at Vin = 0 with D = 0 is the converter's input-referred offset, because the loop adds the stage's offset with weights 1, 1/2, 1/4 and so on. Over 30 fixed seeds at typical its mean +- 3 sigma lies within -0.188 to +0.181 mV, a mean of -0.004 mV (run: offset). The first drawn core added +0.17 mV to the mean, through clocks that reached one summing node more than the other, which mirroring its halves removed. The whole converter at Vin = 0 on the first three of those seeds reads the same first residue to within 0.010 mV (run: conv_offset, whose converter run reuses device evaluations within the Newton tolerance and the offset deck does not), so the stage bench stands for the converter, and its code equals the ideal loop's for an input of that offset on all three seeds.
+Both amplifiers store their offsets, so what is left is charge injection and the mismatch of the switches and capacitors. The stage's one-pass residue at Vin = 0 with D = 0 is the converter's input-referred offset, because the loop adds the stage's offset with weights 1, 1/2, 1/4 and so on. Over 30 fixed seeds at typical its mean +- 3 sigma lies within -0.230 to +0.250 mV, a mean of +0.010 mV (run: offset). The first drawn core added +0.17 mV to the mean, through clocks that reached one summing node more than the other, which mirroring its halves removed. The whole converter at Vin = 0 on the first three of those seeds reads the same first residue to within 0.021 mV (run: conv_offset, whose converter run reuses device evaluations within the Newton tolerance and the offset deck does not), so the stage bench stands for the converter, and its code equals the ideal loop's for an input of that offset on all three seeds.
 
 Design notes
 ------------
 
-Both amplifiers are folded cascodes with switched-capacitor common-mode feedback, 12 uA a side in the input pair for a gm of 167 to 223 uS over the corners on the drawn OTA (run: mdac_ota), with 0.6 pF across the outputs to set the crossover in the unity-gain phases. Their gain is 73.4 dB at worst (ss_hot) and 78.7 dB at typical (runs: sha_ota, mdac_ota).
+Both amplifiers are folded cascodes with switched-capacitor common-mode feedback, 12 uA a side in the input pair for a gm of 167 to 223 uS over the corners on the drawn OTA (run: mdac_ota), with 0.6 pF across the outputs to set the crossover in the unity-gain phases. Their gain is 76.7 dB at worst (ss_hot) and 78.5 dB at typical over +-0.5 V of differential output (runs: sha_ota, mdac_ota). In place, with every switch of the stage on its nodes, each amplifier keeps the same gain within 0.01 dB (runs: sha_loop, mdac_loop, which read the offset-storage loop at 1 Hz), because the body switches on the amplifier nodes are 1 um long, and an open 0.15 um body switch with 0.9 V across it leaked enough at ff_hot to take the gain in place to 70.2 dB. The upper output end, 1.15 V, leaves 0.55 V at 1.7 V, and the bias current is highest at 85 C with low resistance (7.1 to 7.4 uA against 5.1 uA at tt). The folding sources (66/2 um and 30/2 um) and the pfet cascodes (36/0.75 um) are sized for that corner, and the cascode bias diode splits the headroom as about 0.33 V on the sources and 0.22 V on the cascodes there, so the gain stays at 74.1 to 75.9 dB where the ranges cross at 1.7 V and 85 C (signoff/badc_cyclic10_crossings.toml, doc/crosscorners.rst).
 
-The MDAC's capacitors are 2 + 2 units of 250 fF cap_mim_m3_1 a side, common-centroid in a 6 x 4 array whose ring of dummies and grounded fences on every metal give each unit the same surroundings. The comparator clock runs along the array's bottom edge under a met2 shield, and the summing-node routes cross it there, mirrored, so that the extraction finds no capacitance from the route to either summing node and the clock moves no residue (run: mdac_coupling). The wiring between each output and its summing node, 0.25 fF in all, would make the gain of two 0.045% low, and a small csp plate under each summing-node route restores it, so the ratio error was 0.006 to 0.009% over the corners on the first drawn core. The mirrored OTA entry adds wiring between each output and its summing node, so the gain of two is now 0.017 to 0.023% low (run: mdac_ratio), well inside the 0.05% limit, and the compensation plate has not been resized for it. The reference gain C_dac / C_fb is 1.0002 to 1.0003, a full-scale error that costs no linearity. The MDAC settles to 0.220 mV in 350 ns at ss_cold, with tau 46.3 ns (run: mdac_settle, doc/settling.png, which shows the full-scale residues at tt and ss_cold). doc/layout.png shows the core: the array on top, the two mirrored switch halves with their deep n-well pockets either side of the OTA, and the supply, clock and reference bus below.
+The MDAC's capacitors are 2 + 2 units of 250 fF cap_mim_m3_1 a side, common-centroid in a 6 x 4 array whose ring of dummies and grounded fences on every metal give each unit the same surroundings. The comparator clock runs along the array's bottom edge under a met2 shield, and the summing-node routes cross it there, mirrored, so that the extraction finds no capacitance from the route to either summing node and the clock moves no residue (run: mdac_coupling). The wiring between each output and its summing node, 0.25 fF in all, would make the gain of two 0.045% low, and a small csp plate under each summing-node route restores it, so the ratio error was 0.006 to 0.009% over the corners on the first drawn core. The mirrored OTA entry adds wiring between each output and its summing node, so the gain of two is now 0.015 to 0.022% low (run: mdac_ratio), well inside the 0.05% limit, and the compensation plate has not been resized for it. The reference gain C_dac / C_fb is 1.0002 to 1.0003, a full-scale error that costs no linearity. The MDAC settles to 0.158 mV in 350 ns at ss_cold, with tau 45.0 ns (run: mdac_settle, doc/settling.png, which shows the full-scale residues at tt and ss_cold). doc/layout.png shows the core: the array on top, the two mirrored switch halves with their deep n-well pockets either side of the OTA, and the supply, clock and reference bus below.
 
 .. image:: settling.png
 
@@ -378,7 +384,7 @@ Every switch that passes a mid-rail signal has its bodies on its signal terminal
 Symmetry of the core
 --------------------
 
-The two halves of the core are mirror images down to the OTA's pins, so that a parasitic reaches one summing node as it reaches the other and leaves no offset. tools/coupling_table.py reads the flat extractions of the OTA and the core and pairs every net of one half with its mirror. A net of one half must couple to a member of a differential pair as its mirror net couples to the other member, and a shared net (clocks, vcm, rails, bias, cmo and cmi) must couple to both members alike. The limit is 10 aF, or 5 aF for a clock. vrefp and vrefn count as mirror nets. Out of 330 comparisons, 2 are outside their limit, by 15.8 aF at most. The table gives the clocks' couplings to the summing nodes, the outputs' capacitance to vss, the two comparisons outside their limit and those that were outside it before the last changes to the drawing (run: coupling_table on the core's extraction). clkc couples to neither summing node.
+The two halves of the core are mirror images down to the OTA's pins, so that a parasitic reaches one summing node as it reaches the other and leaves no offset. tools/coupling_table.py reads the flat extractions of the OTA and the core and pairs every net of one half with its mirror. A net of one half must couple to a member of a differential pair as its mirror net couples to the other member, and a shared net (clocks, vcm, rails, bias, cmo and cmi) must couple to both members alike. The limit is 10 aF, or 5 aF for a clock. vrefp and vrefn count as mirror nets. Out of 333 comparisons, 3 are outside their limit, by 15.7 aF at most. The table gives the clocks' couplings to the summing nodes, the outputs' capacitance to vss, the three comparisons outside their limit and those that were outside it before the last changes to the drawing (run: coupling_table on the core's extraction). clkc couples to neither summing node.
 
 .. list-table::
    :header-rows: 1
@@ -410,32 +416,32 @@ The two halves of the core are mirror images down to the OTA's pins, so that a p
    * - mdac_core
      - p2b to smp
      - p2b to smn
-     - 109.1
-     - 109.1
+     - 109.3
+     - 109.3
      - 5
    * - mdac_core
      - p2e to smp
      - p2e to smn
-     - 313.6
-     - 313.6
+     - 261.5
+     - 261.5
      - 5
    * - mdac_core
      - p2eb to smp
      - p2eb to smn
-     - 306.4
-     - 306.4
+     - 295.0
+     - 295.0
      - 5
    * - ota_fc
      - outp to vss
      - outn to vss
-     - 9006.0
-     - 8997.6
+     - 8994.6
+     - 8986.2
      - 10
    * - ota_fc
      - inp to vss
      - inn to vss
-     - 2298.8
-     - 2283.8
+     - 2795.0
+     - 2781.5
      - 10
    * - ota_fc
      - sink_p to ibias
@@ -446,20 +452,20 @@ The two halves of the core are mirror images down to the OTA's pins, so that a p
    * - ota_fc
      - sink_p to vss
      - sink_n to vss
-     - 2142.3
+     - 2141.1
      - 2145.5
      - 10
    * - mdac_core
      - outp to vss
      - outn to vss
-     - 8827.9
-     - 8825.4
+     - 8816.5
+     - 8814.0
      - 10
    * - mdac_core
      - smp to vss
      - smn to vss
-     - 46736.4
-     - 46720.6
+     - 46915.2
+     - 46900.9
      - 10
    * - mdac_core
      - cmo to smp
@@ -476,16 +482,22 @@ The two halves of the core are mirror images down to the OTA's pins, so that a p
    * - mdac_core
      - vcm to vrefp
      - vcm to vrefn
-     - 8727.4
-     - 8725.1
+     - 8843.3
+     - 8841.1
+     - 10
+   * - mdac_core
+     - vss to vrefp
+     - vss to vrefn
+     - 15919.4
+     - 15935.1
      - 10
 
-XMB0, the ibias diode, had no partner in the other half, and ibias and vss reached sink_p and sink_n 11 aF apart, in both cells. XMB7, a dummy of the same size with drain and source on vss, now stands opposite it. The load capacitors' crossings run on met3, so outp couples 264.8 aF to smp and outn 260.2 aF to smn. In the core, outn's crossing lies under the csp and csn risers while outp's faces the OTA's top vss line, which gave outp 35 aF more to vss, and a grounded bar over outn's crossing now brings the two within 2.5 aF. The drops of vcm and vrefp now run clear across vrefn's track, and the shield under each summing node's entry over the band's outer switches now reaches 1.2 um above the entry. What is left is inp's 15.0 aF more to vss than inn in the OTA, which smp carries into the core (15.8 aF). It is capacitance to ground, which the loop gain divides down, and its cause is not traced yet. Over the 30 seeds the offset's mean +- 3 sigma now lies within -0.188 to +0.181 mV, a mean of -0.004 mV against +0.17 mV on the first drawn core (run: offset at tt through signoff/badc_cyclic10.toml). XMB7 moves every later device's mismatch draw, so these seeds are not the draws of the earlier -0.237 to +0.249 mV.
+XMB0, the ibias diode, had no partner in the other half, and ibias and vss reached sink_p and sink_n 11 aF apart, in both cells. XMB7, a dummy of the same size with drain and source on vss, now stands opposite it. The load capacitors' crossings run on met3, so outp couples 264.8 aF to smp and outn 260.2 aF to smn. In the core, outn's crossing lies under the csp and csn risers while outp's faces the OTA's top vss line, which gave outp 35 aF more to vss, and a grounded bar over outn's crossing now brings the two within 2.5 aF. The drops of vcm and vrefp now run clear across vrefn's track, and the shield under each summing node's entry over the band's outer switches now reaches 1.2 um above the entry. What is left is inp's 13.5 aF more to vss than inn in the OTA, which smp carries into the core (14.3 aF), and vrefn's 15.7 aF more to vss than vrefp, which appeared when the OTA grew and the core above it with it (doc/failures.rst). The first is capacitance to ground, which the loop gain divides down, and its cause is not traced yet. The second sits on the references, which their sources and decoupling hold, so it moves no charge on a summing node. Over the 30 seeds the offset's mean +- 3 sigma now lies within -0.230 to +0.250 mV, a mean of +0.010 mV against +0.17 mV on the first drawn core (run: offset at tt through signoff/badc_cyclic10.toml). XMB7 moves every later device's mismatch draw, so these seeds are not the draws of the earlier -0.237 to +0.249 mV.
 
 Power
 -----
 
-The converter draws 0.256 mW at typical, averaged over two conversions after the first VALID (run: power at tt). The breakdown by source:
+The converter draws 0.257 mW at typical, averaged over two conversions after the first VALID (run: power at tt). The breakdown by source:
 
 .. list-table::
    :header-rows: 1
@@ -494,10 +506,10 @@ The converter draws 0.256 mW at typical, averaged over two conversions after the
      - Power
      - Run
    * - VDD, the analog blocks and clocks
-     - 0.2553 mW
+     - 0.2563 mW
      - power (vdd_mw)
    * - VREFP, VREFN and VCM
-     - 0.32 uW
+     - 0.31 uW
      - power (refs_uw)
    * - Logic, routed, at the flow's default activity
      - 4.5 uW (ss, -40 C, 1.60 V) to 11.2 uW (ff, 100 C, 1.95 V, 4.0 uW of it leakage)
@@ -508,6 +520,6 @@ The converter draws 0.256 mW at typical, averaged over two conversions after the
 
 Most of the VDD figure is the two amplifiers and the bias. The logic draws no supply in the d_cosim run, so its flow power is added beside the transistor figure, about 0.27 mW in all at typical.
 
-A conversion in steady operation costs 2.56 nJ (0.256 mW for 10 us). The first conversion after wake-up, from RST_N rising to the first VALID, takes 15.38 us and 3.93 nJ, because the release waits two synchronizer edges and the first sample waits for the next p1 (run: power at tt, wake_energy_nj). RST_N needs no low time after the supply reaches 1.7 V (Operation, above).
+A conversion in steady operation costs 2.57 nJ (0.257 mW for 10 us). The first conversion after wake-up, from RST_N rising to the first VALID, takes 15.37 us and 3.95 nJ, because the release waits two synchronizer edges and the first sample waits for the next p1 (run: power at tt, wake_energy_nj). RST_N needs no low time after the supply reaches 1.7 V (Operation, above).
 
-The Walden figure of merit, P / (2^ENOB x fs), is 3.8 pJ a conversion step at typical (0.256 mW, ENOB 9.39 from the model at tt) and 4.4 pJ with the logic's fast-corner power and the worst ENOB (0.267 mW, 9.26 at ff_hot). The 12-bit algorithmic converter of the first reference document (A 12b 200KHz 0.52mA 0.47mm² Algorithmic A/D Converter for MEMS Applications, section IV and Table 2) gives 55 dB SNDR (ENOB 8.84) at 0.94 mW and 200 kS/s, which is 10.2 pJ a step, measured on silicon with its references on chip. This block's figure is simulated and leaves out the references, which the SoC supplies.
+The Walden figure of merit, P / (2^ENOB x fs), is 3.9 pJ a conversion step at typical (0.257 mW, ENOB 9.37 from the model at tt) and 4.4 pJ with the logic's fast-corner power and the worst ENOB (0.268 mW, 9.24 at ff_hot). The 12-bit algorithmic converter of the first reference document (A 12b 200KHz 0.52mA 0.47mm² Algorithmic A/D Converter for MEMS Applications, section IV and Table 2) gives 55 dB SNDR (ENOB 8.84) at 0.94 mW and 200 kS/s, which is 10.2 pJ a step, measured on silicon with its references on chip. This block's figure is simulated and leaves out the references, which the SoC supplies.

@@ -341,7 +341,7 @@ The architecture was reviewed before design work, then again after each amendmen
      - at 0.35 mW the wake energy exceeds 5 nJ
      - minor
      - power at most 0.32 mW
-     - power at tt (0.256 mW), and the wake bench once built
+     - power at tt (0.257 mW), and the wake bench once built
    * - R68
      - the logic draws nothing in the d_cosim run
      - minor
@@ -362,3 +362,8 @@ The architecture was reviewed before design work, then again after each amendmen
      - serious
      - wider folding sources and pfet cascodes, cascode bias split for that corner
      - signoff/badc_cyclic10_crossings.toml (sha_ota and mdac_ota at three crossings)
+   * - R72
+     - open 0.15 um body switches leak from the amplifier nodes to the rails, 70.2 dB in place at ff_hot against 76.8 dB alone
+     - minor
+     - every body switch on an amplifier node 1 um long
+     - sha_loop and mdac_loop print the gain in place (rows sha_inplace_gain and mdac_inplace_gain, five corners and the crossings)

@@ -54,31 +54,31 @@ signoff/badc_cyclic10_core.toml checks both drawn cells (DRC, LVS, extraction) w
 
 ## Results
 
-All figures are from one `signoff run signoff/badc_cyclic10.toml` in a clean clone (the CI run of 2cc0b46, CI time below; the clean clone of 29874a4, before the model, printed the same figures for every row it had, and those of 171198a and db1b33d, before the converter runs took bypass, the same codes and figures but for the converter-offset gap and the power's sixth digit), at the five corners of the specification (tt at 1.8 V and 27 C, ss at 1.7 V and -40 and 85 C, ff at 1.9 V and -40 and 85 C). "Extracted" means that the run simulated the extraction of the drawn MDAC core and OTA (capacitance only), with every other block from its schematic.
+All figures are from one `signoff run signoff/badc_cyclic10.toml` in a clean clone (the CI run of 631c6c4, CI time below), at the five corners of the specification (tt at 1.8 V and 27 C, ss at 1.7 V and -40 and 85 C, ff at 1.9 V and -40 and 85 C). "Extracted" means that the run simulated the extraction of the drawn MDAC core and OTA (capacitance only), with every other block from its schematic.
 
 | Figure | Limit | Typical | Worst corner | Source | Run |
 |---|---|---|---|---|---|
-| SHA OTA DC gain | >= 72 dB | 78.7 dB | 73.4 dB (ss_hot) | extracted OTA | sha_ota |
-| MDAC OTA DC gain | >= 72 dB | 78.7 dB | 73.4 dB (ss_hot) | extracted OTA | mdac_ota |
-| MDAC settling error at 350 ns | <= 0.49 mV | 0.020 mV | 0.220 mV (ss_cold, tau 46.3 ns) | extracted core | mdac_settle |
-| Gain-of-two ratio error | <= 0.05% | 0.0193% | 0.0227% (ff_hot) | extracted core | mdac_ratio |
+| SHA OTA DC gain | >= 72 dB | 78.5 dB | 76.7 dB (ss_hot) | extracted OTA | sha_ota |
+| MDAC OTA DC gain | >= 72 dB | 78.5 dB | 76.7 dB (ss_hot) | extracted OTA | mdac_ota |
+| MDAC settling error at 350 ns | <= 0.49 mV | 0.031 mV | 0.158 mV (ss_cold, tau 45.0 ns) | extracted core | mdac_settle |
+| Gain-of-two ratio error | <= 0.05% | 0.0186% | 0.0219% (ff_hot) | extracted core | mdac_ratio |
 | Residue error from the clock route | <= 0.12 mV | 0 mV | 0 mV | extracted core | mdac_coupling |
-| Offset, mean +- 3 sigma, 30 seeds | within +-3 mV | -0.188 to +0.181 mV | (tt only) | extracted core, schematic SHA | offset |
-| Supply power at 100 kS/s | <= 0.6 mW | 0.256 mW | (tt only) | extracted core | power |
+| Offset, mean +- 3 sigma, 30 seeds | within +-3 mV | -0.230 to +0.250 mV | (tt only) | extracted core, schematic SHA | offset |
+| Supply power at 100 kS/s | <= 0.6 mW | 0.257 mW | (tt only) | extracted core | power |
 | Code error, ten inputs, typical | <= 2 LSB | 0 LSB | | extracted core | conv |
-| Code error, ten inputs | <= 2 LSB | 0 LSB | 1 LSB (-0.05 V at ss_cold and ff_hot, 0.25 V at ff_hot) | extracted core | conv |
-| SHA phase margin, differential | >= 60 deg | 85.7 deg | 76.1 deg (ss_cold) | extracted core | sha_loop |
-| SHA phase margin, common mode | >= 45 deg | 96.5 deg | 95.1 deg (ff_cold) | extracted core | sha_loop |
-| MDAC phase margin, differential | >= 60 deg | 84.4 deg | 65.4 deg (ss_cold) | extracted core | mdac_loop |
-| MDAC phase margin, common mode | >= 45 deg | 108.5 deg | 106.7 deg (ff_cold) | extracted core | mdac_loop |
+| Code error, ten inputs | <= 2 LSB | 0 LSB | 1 LSB (-0.05 V at ss_cold) | extracted core | conv |
+| SHA phase margin, differential | >= 60 deg | 84.0 deg | 74.2 deg (ss_cold) | extracted core | sha_loop |
+| SHA phase margin, common mode | >= 45 deg | 96.3 deg | 95.2 deg (ff_cold) | extracted core | sha_loop |
+| MDAC phase margin, differential | >= 60 deg | 82.8 deg | 63.9 deg (ss_cold) | extracted core | mdac_loop |
+| MDAC phase margin, common mode | >= 45 deg | 107.2 deg | 105.6 deg (ff_cold) | extracted core | mdac_loop |
 | Bias start-up | <= 10 us | 0.24 us | 0.33 us (ss_cold) | schematic | bias_start |
 | Logic bench failures | 0 | 0 | | RTL | logic_tb |
 | Unknown outputs after reset | 0 | 0 | | RTL | logic_reset |
 | Setup and hold slack, slow and fast, 5% derate | >= 0 ns | 399.9 ns and 0.17 ns | | routed sky130hd | logic_flow |
 | Routing violations | 0 | 0 | | routed sky130hd | logic_flow |
-| Model SNDR near Nyquist | >= 56 dB | 58.3 dB | 57.5 dB (ff_hot) | model, extracted core's parameters | model |
-| Model against transistor codes | <= 1 LSB | 0 LSB | 1 LSB (-0.05 V at ss_cold and ff_hot, 0.25 V at ff_hot) | model and extracted core | conv |
-| INL (stretch) | within 0.5 LSB | 0.27 LSB | 0.35 LSB (ss_hot) | model | model |
+| Model SNDR near Nyquist | >= 56 dB | 58.2 dB | 57.4 dB (ff_hot) | model, extracted core's parameters | model |
+| Model against transistor codes | <= 1 LSB | 0 LSB | 1 LSB (-0.05 V at ss_cold) | model and extracted core | conv |
+| INL (stretch) | within 0.5 LSB | 0.30 LSB | 0.36 LSB (ss_hot) | model | model |
 
 The project adds rows of its own for the parts that the specification's rows rest on:
 
@@ -89,54 +89,54 @@ The project adds rows of its own for the parts that the specification's rows res
 | p2e ahead of p2 | 6 to 10 ns | 8.06 ns | 6.59 ns (ff_cold), 9.69 ns (ss_hot) | schematic | clkgen |
 | pc rising ahead of p2 falling | >= 6 ns | 7.78 ns | 6.37 ns (ff_cold) | schematic | clkgen |
 | pc rising after p2e falling | >= 0 ns | 0.28 ns | 0.20 ns (ff_hot) | schematic | clkgen |
-| MDAC amplifier input-pair gm | >= 150 uS | 192 uS | 167 uS (ss_cold) | extracted OTA | mdac_ota |
+| MDAC amplifier input-pair gm | >= 150 uS | 193 uS | 167 uS (ss_cold) | extracted OTA | mdac_ota |
 | Comparator decision at 1 mV | <= 5 ns | 0.85 ns | 1.27 ns (ss_cold) | schematic | comparator |
 | Ladder current | <= 1 uA | 0.59 uA | 0.69 uA (ff_cold) | schematic | comparator |
 | Reference decode errors | 0 | 0 | 0 | schematic | refsel |
-| Code error with x within 3 mV of a threshold, four inputs back to back | <= 2 LSB | | 1 LSB (0.122 V at ss_cold, -0.128 V at ff_hot) | extracted core | decision_window at ss_cold and ff_hot |
+| Code error with x within 3 mV of a threshold, four inputs back to back | <= 2 LSB | | 1 LSB (0.122 V at ss_cold), 0 LSB at ff_hot | extracted core | decision_window at ss_cold and ff_hot |
 | Code after a conversion at +-0.8 V, at the other end of the range | <= 2 LSB | 0 LSB | 0 LSB | extracted core | over_range |
 | Codes at +-0.6 and +-0.8 V against 1023 and 0 | <= 2 LSB | 0 LSB | 0 LSB | extracted core | over_range |
 | Over-range codes on the wrong half of the range | 0 | 0 | 0 | extracted core | over_range |
-| Converter's first residue at Vin = 0 against the offset bench's vos_mv, same seed, 3 seeds | <= 0.1 mV | 0.010 mV, worst of 3 | (tt only) | extracted core | conv_offset |
+| SHA OTA DC gain in place, every switch on its nodes, output over +-0.5 V | >= 72 dB | 78.5 dB | 76.7 dB (ss_hot) | extracted core | sha_loop |
+| MDAC OTA DC gain in place, every switch on its nodes, output over +-0.5 V | >= 72 dB | 78.5 dB | 76.7 dB (ss_hot) | extracted core | mdac_loop |
+| Converter's first residue at Vin = 0 against the offset bench's vos_mv, same seed, 3 seeds | <= 0.1 mV | 0.021 mV, worst of 3 | (tt only) | extracted core | conv_offset |
 | Converter's code at Vin = 0 against the ideal loop fed vos_mv, 3 seeds | <= 1 LSB | 0 LSB | (tt only) | extracted core | conv_offset |
 | First code after the supply ramp and reset, 0.15 V, against the ideal loop | <= 2 LSB | 0 LSB (665, VALID at 17.28 us) | (tt only) | extracted core | power |
 
-The drawn blocks alone, in signoff/badc_cyclic10_core.toml (the five corners, biased by the bench at 5 uA): DRC clean, LVS matched, OTA gain 73.1 dB at worst (ss_hot), ratio error 0.0222% at worst (ff_hot), about 26,000 um2 for the core with about 4,100 um2 of it in the OTA.
+The drawn blocks alone, in signoff/badc_cyclic10_core.toml (the five corners, biased by the bench at 5 uA): DRC clean, LVS matched, OTA gain 76.6 dB at worst (ss_hot), ratio error 0.0215% at worst (ff_hot), about 28,400 um2 for the core with about 4,800 um2 of it in the OTA.
+
+The amplifiers' gain is read twice. sha_ota and mdac_ota load the OTA with its capacitors alone, and sha_loop and mdac_loop read the loop gain at 1 Hz in the offset-storage phase, where the feedback factor is one, with every switch of the stage on the OTA's nodes and the output moved over +-0.5 V by the cut sources. The two agree within 0.01 dB at every corner, because every body switch on an amplifier node is 1 um long (doc/failures.rst). signoff/badc_cyclic10_crossings.toml holds both readings at 72 dB where the supply and temperature ranges cross the transistor corners at their hottest and lowest supply: 74.4 dB at ff, 1.7 V and 85 C with low passives, 75.9 dB at tt, 1.7 V and 85 C, and 74.1 dB at ss, 1.7 V and 85 C with low passives (doc/crosscorners.rst).
 
 conv_offset runs benches/offset.sp and the whole converter at Vin = 0 on one seed. Both instantiate the reset inverter, clock generator, bias, SHA and MDAC first and in the same order, and the kit's mismatch draws follow the order of instances, so those blocks get the same draws in both runs.
 
-The extraction finds no capacitance between the clock route and either summing node, so the clock-coupling error is 0 at every corner (mdac_coupling prints route_smp_af and route_smn_af). Opening the shield over one crossing by 3 um gives 99.5 aF (the shield_gap fault). The two halves of the core are mirror images down to the OTA's pins, and tools/coupling_table.py prints each net's coupling to a pair member beside its mirror net's from `signoff extract`. Every clock reaches smp and smn alike, and outp couples to smp within 4.6 aF of outn to smn, but 2 of 330 comparisons are still over their 10 aF limit, inp against inn to vss in the OTA (15.0 aF) and smp against smn to vss in the core (15.8 aF), and stand on signoff/pending (doc/datasheet.rst, Symmetry of the core). Mirroring moved the offset's mean from +0.17 mV on the first drawn core to -0.004 mV (run: offset), and the converter now codes all ten inputs exactly at tt. The extra wiring between each output and its summing node made the ratio error negative, -0.019% at tt.
+The extraction finds no capacitance between the clock route and either summing node, so the clock-coupling error is 0 at every corner (mdac_coupling prints route_smp_af and route_smn_af). Opening the shield over one crossing by 3 um gives 99.5 aF (the shield_gap fault). The two halves of the core are mirror images down to the OTA's pins, and tools/coupling_table.py prints each net's coupling to a pair member beside its mirror net's from `signoff extract`. Every clock reaches smp and smn alike, and outp couples to smp within 4.6 aF of outn to smn, but 3 of 333 comparisons are still over their 10 aF limit, inp against inn to vss in the OTA (13.5 aF), smp against smn to vss in the core (14.3 aF) and vrefp against vrefn to vss (15.7 aF), and stand on signoff/pending (doc/datasheet.rst, Symmetry of the core). Mirroring moved the offset's mean from +0.17 mV on the first drawn core to +0.010 mV (run: offset), and the converter now codes all ten inputs exactly at tt. The extra wiring between each output and its summing node made the ratio error negative, -0.019% at tt.
 
-The first conversion after RST_N rises is flagged, so a conversion after wake-up costs one conversion: the first VALID comes at 15.47 us in the converter run and at 17.28 us after the supply ramp (runs: conv, power). The over-range run converts +0.6, +0.8, -0.45, -0.6, -0.8 and +0.45 V back to back from time 0 and then holds the last residue for one conversion. The held residue moves by 0.054 LSB at most (ss_cold), which bounds the leakage of the open switches. The reference seen at the MDAC is 499.87 mV (run: conv at 0.15 V, tt).
+The first conversion after RST_N rises is flagged, so a conversion after wake-up costs one conversion: the first VALID comes at 15.47 us in the converter run and at 17.28 us after the supply ramp (runs: conv, power). The over-range run converts +0.6, +0.8, -0.45, -0.6, -0.8 and +0.45 V back to back from time 0 and then holds the last residue for one conversion. The held residue moves by 0.041 LSB at most (ss_hot), which bounds the leakage of the open switches. The reference seen at the MDAC is 499.87 mV (run: conv at 0.15 V, tt).
 
 ## CI time
 
-CI's budget is its run time, the sum of every simulation's own time, because machines differ in how well parallel ngspice runs share the cores: on one 8-core machine eight converter runs side by side each ran 2.3 to 3.5 times slower than one alone. The budget is 10,000 s without the behavioural model and 12,000 s with it. `make test` prints each run's time and their sum (tools/run_times.py, from the run folders signoff leaves).
+CI's budget is its run time, the sum of every simulation's own time, because machines differ in how well parallel ngspice runs share the cores: on one 8-core machine eight converter runs side by side each ran 2.3 to 3.5 times slower than one alone. The budget is 11,000 s, so that CI lands within its 120 minutes on a machine with two cores, where two runs at a time take about half the sum. `make test` prints each run's time and their sum (tools/run_times.py, from the run folders signoff leaves).
 
-On a clean clone of 2cc0b46 with 8 cores and an empty HOME, .ci/run passed in 41.7 minutes (2,500 s), with SIGNOFF PASS for both configurations. The runs added up to 9,102 s in signoff/badc_cyclic10.toml and 16 s in signoff/badc_cyclic10_core.toml, against the budget of 12,000 s. Each bench's time for one run (tools/run_times.py):
+On a clean clone of 631c6c4 with 8 cores and an empty HOME, .ci/run passed in 22.8 minutes with eight simulations at a time (JOBS=8), with SIGNOFF PASS for all three configurations. The runs added up to 8,954 s in signoff/badc_cyclic10.toml, 9 s in signoff/badc_cyclic10_core.toml and 150 s in signoff/badc_cyclic10_crossings.toml, 9,113 s in all against the budget of 11,000 s. Each bench's time for one run (tools/run_times.py):
 
 | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| conv, each of 10 inputs, with its model half | 68 to 87 s | 76 to 85 s | 73 to 83 s | 83 to 97 s | 79 to 91 s |
-| model (eight parameter decks, then the loop) | 70 s | 72 s | 66 s | 86 s | 62 s |
-| decision_window (four inputs back to back) | | 200 s | | | 177 s |
-| over_range (six conversions and a held residue) | 329 s | 346 s | 322 s | 319 s | 271 s |
-| mdac_settle (eight cases) | 66 s | 68 s | 62 s | 81 s | 57 s |
-| mdac_coupling | 25 s | 28 s | 31 s | 39 s | 33 s |
-| comparator | 36 s | 36 s | 34 s | 36 s | 34 s |
-| sha_loop, mdac_loop | 27 s, 19 s | 29 s, 23 s | 24 s, 20 s | 29 s, 21 s | 6 s, 5 s |
-| clkgen | 11 s | 11 s | 12 s | 12 s | 12 s |
-| offset, each of 30 seeds | 6 to 8 s | | | | |
-| conv_offset, each of 3 seeds (offset deck, then converter) | 62 to 74 s | | | | |
-| power | 144 s | | | | |
-| sha_ota, mdac_ota, mdac_ratio, bias_start, refsel | 1 to 3 s each | | | | |
-| logic_tb, logic_reset, logic_flow (no corners) | 5 s, under 1 s, 170 s | | | | |
+| conv, each of 10 inputs, with its model half | 89 to 101 s | 77 to 98 s | 74 to 83 s | 86 to 101 s | 71 to 92 s |
+| model (eight parameter decks, then the loop) | 71 s | 70 s | 65 s | 85 s | 65 s |
+| decision_window (four inputs back to back) | | 216 s | | | 189 s |
+| over_range (six conversions and a held residue) | 312 s | 325 s | 296 s | 313 s | 286 s |
+| mdac_settle (eight cases) | 61 s | 66 s | 59 s | 78 s | 61 s |
+| mdac_coupling | 35 s | 36 s | 35 s | 51 s | 35 s |
+| comparator | 31 s | 30 s | 29 s | 31 s | 29 s |
+| sha_loop, mdac_loop, with the in-place gain | 27 s, 24 s | 26 s, 25 s | 27 s, 24 s | 30 s, 26 s | 5 s, 4 s |
+| clkgen | 9 s | 9 s | 10 s | 9 s | 9 s |
+| offset, each of 30 seeds | 7 to 9 s | | | | |
+| conv_offset, each of 3 seeds (offset deck, then converter) | 75 to 76 s | | | | |
+| power | 209 s | | | | |
+| sha_ota, mdac_ota, mdac_ratio, bias_start, refsel | 1 to 2 s each | | | | |
+| logic_tb, logic_reset, logic_flow (no corners) | 4 s, under 1 s, 137 s | | | | |
 
-The faults took 1,012 s: cf_one_unit reruns the model bench at five corners (75 to 154 s each, against 62 to 86 s for the clean bench, though its parameter decks took 78 s against 72 s at ss_cold; where the rest went is not traced), and the shield gap reruns mdac_coupling (32 to 77 s each). conv holds 4,077 s of the sum and over_range 1,587 s.
-
-The behavioural model added about 1,600 s: 357 s for the model bench, 677 s for its fault and 569 s for conv's model half, which took 9.2 to 16.1 s a run (conv prints model_seconds, summed over the 50 runs) against an aim of 10 s. Its settling case alone takes 6 to 9 s. Without the model the same clone would have added up to about 7,500 s.
-
-The clean clone of 29874a4, before the model, added up to 7,172 s in 32.5 minutes. The sum moves with how busy the machine is. The benches that did not change between 171198a and 29874a4 (mdac_settle, mdac_coupling, offset, comparator) took 11 to 47% less time in the later clone, so part of the drop from 10,166 s on 171198a and 9,372 s on db1b33d is the machine. The converter runs, which took bypass, dropped by 33% (conv 5,086 s against 3,384 s).
+The crossings configuration runs sha_loop and mdac_loop in 21 to 26 s and both gain benches in 1 s at each of its three corners. The faults took 482 s: cf_one_unit reruns the model bench at five corners (58 to 77 s each), the shield gap reruns mdac_coupling (22 to 37 s each), and cascode_length reruns mdac_ota (1 s each). conv holds 4,399 s of the sum and over_range 1,533 s. The behavioural model takes 356 s for the model bench, 326 s for its fault and 385 s for conv's model half, which took 1.8 to 11.4 s a run (conv prints model_seconds, summed over the 50 runs) against an aim of 10 s.
 
 What was cut, with nothing dropped and every bench at reltol = 1e-4:
 - The first conversion after reset is flagged, so conv holds RST_N low for half a period and ends 18 periods in, just after it reads the first code, in place of 32 periods.
@@ -146,7 +146,7 @@ What was cut, with nothing dropped and every bench at reltol = 1e-4:
 - The transient benches (the converter runs, power, mdac_settle, mdac_coupling and offset) factor their matrix with KLU in place of Sparse 1.3. Beside each other, the converter run at tt and 0.15 V took 88 s against 106 s, with the factor time down from 17.9 to 9.9 s and the same code, and every figure of those benches at tt was unchanged. The loop benches keep Sparse 1.3, because with KLU their .ac gave a loop gain of -153 dB in the hold and storage cases.
 - offset and mdac_coupling take a 5 ns maximum step in place of their 1 ns print step, which halves their time. offset's mean +- 3 sigma moved by 0.3 uV, and the shield-gap fault still reads 0.344 mV.
 - The converter runs (conv, conv_offset, decision_window, over_range) and power take `.option bypass=1`, so a device keeps its last evaluation while its terminal voltages move less than the Newton tolerance. With one thread, as signoff runs ngspice, 70% of a converter run went to device evaluation. Beside each other, the converter deck at tt and 0.05 V took 68 s against 83 s, with 14,073 accepted points against 14,101, the same code, and the stage's first five residues within 4.2 uV of the run without bypass (each later pass doubles that difference). Every code and figure of the clean-clone run stayed the same but two: the converter-offset gap, which compares the converter's first residue with the offset deck's, went from 0.002 to 0.010 mV at worst, and the power from 0.255649 to 0.255655 mW. mdac_settle, mdac_coupling and offset keep full evaluation, because their figures are a few uV and bypass moved them by up to 8 uV (mdac_settle at tt read 0.027 mV against 0.020 mV).
-- CI runs four simulations at a time (`make test JOBS=4`, the default). On the slower 8-core machine four converter decks side by side took 46 s each and eight took 105 s each, so four finish more runs an hour there. On this machine it costs wall time: the clones of 29874a4 and 2cc0b46 took 32.5 and 41.7 minutes, past the specification's aim of 30 minutes on 8 cores.
+- CI runs one simulation a core, at most four (`make test`, JOBS set from `nproc`). On the slower 8-core machine four converter decks side by side took 46 s each and eight took 105 s each, so four finish more runs an hour there. On this machine eight at a time finished the clean clone of 631c6c4 in 22.8 minutes.
 
 Two attempts on the converter run did not help (doc/failures.rst): Gear integration took longer, and a higher iteration limit changed nothing, because the rejected points fail on truncation error. About 700 of each period's 790 points fall in the 50 ns after its two clock edges, where the comparators regenerate and the switches and amplifiers slew.
 
