@@ -156,7 +156,7 @@ The plan put the input-referred noise at 200 to 233 uVrms, from the kT/C of ever
 sha_sc and mdac_core: rail-side body switches alone left the gain in place short
 ---------------------------------------------------------------------------------
 
-At ff_hot the loop benches gave each amplifier 70.2 dB of DC gain in place at 0.5 V of differential output, against 76.8 dB for the OTA alone (sha_ota, mdac_ota) and the specification's 72 dB. Every switched body has two body switches, one to the signal and one to the rail, and whichever of them is open has about 0.95 V across it between an amplifier node and a rail. The off-state leakage of a 0.15 um pfet at 85 C rises steeply with that voltage, so every open body switch is a conductance on the output. The first repair made only the rail-side body switches 1 um long (12 in mdac_core, 16 in sha_sc), the ones that are open while their switch conducts. On the redrawn core it gave 71.9 dB (73.3 dB at 0 V), still short, because the signal-side body switches of the switches that are open load the same nodes. In the SHA's offset storage these are the bodies of its own flip switches and of the MDAC's sampling switches, and in the MDAC's those of its flip switches and of the SHA's residue switches. With the signal-side body switches 1 um long as well, both amplifiers give 76.8 dB in place at ff_hot, which is their gain alone, and 78.7 dB at tt (run: sha_loop and mdac_loop).
+At ff_hot the loop benches gave each amplifier 70.2 dB of DC gain in place at 0.5 V of differential output, against 76.8 dB for the OTA alone (sha_ota, mdac_ota) and the specification's 72 dB. Every switched body has two body switches, one to the signal and one to the rail, and whichever of them is open has about 0.95 V across it between an amplifier node and a rail. The off-state leakage of a 0.15 um pfet at 85 C rises steeply with that voltage, so every open body switch is a conductance on the output. The first repair made only the rail-side body switches 1 um long (12 in mdac_core, 16 in sha_sc), the ones that are open while their switch conducts. On the redrawn core it gave 71.9 dB (73.3 dB at 0 V), still short, because the signal-side body switches of the switches that are open load the same nodes. In the SHA's offset storage these are the bodies of its own flip switches and of the MDAC's sampling switches, and in the MDAC's those of its flip switches and of the SHA's residue switches. With the signal-side body switches 1 um long as well, both amplifiers gave 76.8 dB in place at ff_hot, their gain alone on the OTA of that time, and 78.7 dB at tt (run: sha_loop and mdac_loop). On the OTA widened for headroom they give 77.5 and 78.5 dB, within 0.01 dB of the OTA alone (clean-clone CI run of 631c6c4).
 
 layout/switches.py: met4 spacing at the bus pins
 ------------------------------------------------
