@@ -38,8 +38,8 @@ XCD16 vss vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 * n-well), since a rail-tied body leaves them near off at ss_cold and 1.7 V. While open the body
 * goes to its rail, so that no junction conducts when an over-range residue swings past it.
 * The body switches on the amplifier's nodes (sampling, storage, flip) are 1 um long. Whichever of
-* a pair is open has half the supply across it, and at 0.15 um its leakage at ff_hot left the OTA
-* 70.2 dB of gain in place against 76.8 dB alone (mdac_loop, mdac_ota). The reference switches'
+* a pair is open has half the supply across it, and at 0.15 um its leakage at ff_hot took 6.6 dB
+* off the OTA's gain in place (mdac_loop against mdac_ota). The reference switches'
 * bodies sit between vcm and the rails, where no amplifier sees them, and stay at 0.15 um.
 
 * sampling of x in p2, 2/4 um so that 500 fF settles in a few ns

@@ -25,7 +25,7 @@ CTPN sumn vss 4f
 * hand run of one transmission gate, not a committed bench).
 * Every body switch is 1 um long. Whichever of a pair is open has half the supply across it, and
 * at 0.15 um its leakage at ff_hot loaded the amplifier outputs (outp, outn and the MDAC's resp,
-* resn) down to 70.2 dB of gain in place against 76.8 dB alone (sha_loop, mdac_loop, sha_ota).
+* resn) 6.6 dB under the amplifier's gain alone (sha_loop and mdac_loop against sha_ota).
 
 * input switches, VIN in the p1 of cycle 0 through rs_in
 XMINP vinp gin bpp binp sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
