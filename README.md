@@ -117,7 +117,7 @@ The first conversion after RST_N rises is flagged, so a conversion after wake-up
 
 CI's budget is its run time, the sum of every simulation's own time, because machines differ in how well parallel ngspice runs share the cores: on one 8-core machine eight converter runs side by side each ran 2.3 to 3.5 times slower than one alone. The budget is 11,000 s, so that CI lands within its 120 minutes on a machine with two cores, where two runs at a time take about half the sum. `make test` prints each run's time and their sum (tools/run_times.py, from the run folders signoff leaves).
 
-On a clean clone of 631c6c4 with 8 cores and an empty HOME, .ci/run passed in 22.8 minutes with eight simulations at a time (JOBS=8), with SIGNOFF PASS for all three configurations. The runs added up to 8,954 s in signoff/badc_cyclic10.toml, 9 s in signoff/badc_cyclic10_core.toml and 150 s in signoff/badc_cyclic10_crossings.toml, 9,113 s in all against the budget of 11,000 s. A clean clone of 070682f, which changes only documents, passed with the default of four simulations at a time in 44.4 minutes, with every figure the same and 9,748 s summed (9,573, 15 and 160 s). Each bench's time for one run in the first of the two (tools/run_times.py):
+On a clean clone of 631c6c4 with 8 cores and an empty HOME, .ci/run passed in 22.8 minutes with eight simulations at a time (JOBS=8), with SIGNOFF PASS for all three configurations. The runs added up to 8,954 s in signoff/badc_cyclic10.toml, 9 s in signoff/badc_cyclic10_core.toml and 150 s in signoff/badc_cyclic10_crossings.toml, 9,113 s in all against the budget of 11,000 s. A clean clone of 47ddfb1, which since 631c6c4 changes only documents and comments, passed with the default of four simulations at a time in 39.1 minutes, with every figure the same and 8,497 s summed (8,334, 13 and 150 s). Each bench's time for one run in the first of the two (tools/run_times.py):
 
 | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -146,7 +146,7 @@ What was cut, with nothing dropped and every bench at reltol = 1e-4:
 - The transient benches (the converter runs, power, mdac_settle, mdac_coupling and offset) factor their matrix with KLU in place of Sparse 1.3. Beside each other, the converter run at tt and 0.15 V took 88 s against 106 s, with the factor time down from 17.9 to 9.9 s and the same code, and every figure of those benches at tt was unchanged. The loop benches keep Sparse 1.3, because with KLU their .ac gave a loop gain of -153 dB in the hold and storage cases.
 - offset and mdac_coupling take a 5 ns maximum step in place of their 1 ns print step, which halves their time. offset's mean +- 3 sigma moved by 0.3 uV, and the shield-gap fault still reads 0.344 mV.
 - The converter runs (conv, conv_offset, decision_window, over_range) and power take `.option bypass=1`, so a device keeps its last evaluation while its terminal voltages move less than the Newton tolerance. With one thread, as signoff runs ngspice, 70% of a converter run went to device evaluation. Beside each other, the converter deck at tt and 0.05 V took 68 s against 83 s, with 14,073 accepted points against 14,101, the same code, and the stage's first five residues within 4.2 uV of the run without bypass (each later pass doubles that difference). Every code and figure of the clean-clone run stayed the same but two: the converter-offset gap, which compares the converter's first residue with the offset deck's, went from 0.002 to 0.010 mV at worst, and the power from 0.255649 to 0.255655 mW. mdac_settle, mdac_coupling and offset keep full evaluation, because their figures are a few uV and bypass moved them by up to 8 uV (mdac_settle at tt read 0.027 mV against 0.020 mV).
-- CI runs one simulation a core, at most four (`make test`, JOBS set from `nproc`). On the slower 8-core machine four converter decks side by side took 46 s each and eight took 105 s each, so four finish more runs an hour there. On this machine eight at a time finished the clean clone of 631c6c4 in 22.8 minutes, and four at a time that of 070682f in 44.4 minutes, past the specification's aim of 30 minutes on 8 cores.
+- CI runs one simulation a core, at most four (`make test`, JOBS set from `nproc`). On the slower 8-core machine four converter decks side by side took 46 s each and eight took 105 s each, so four finish more runs an hour there. On this machine eight at a time finished the clean clone of 631c6c4 in 22.8 minutes, and four at a time that of 47ddfb1 in 39.1 minutes, past the specification's aim of 30 minutes on 8 cores.
 
 Two attempts on the converter run did not help (doc/failures.rst): Gear integration took longer, and a higher iteration limit changed nothing, because the rejected points fail on truncation error. About 700 of each period's 790 points fall in the 50 ns after its two clock edges, where the comparators regenerate and the switches and amplifiers slew.
 
