@@ -63,12 +63,14 @@ XMBXNN2 bxnn p2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1
 XMBXNP1 bxpn p2b inn vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMBXNP2 bxpn p2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* offset storage in p2e; 1/2 um, as small as the storage loop's phase margin allows, since
-* capacitance from the output to the summing node adds to Cf
-XMOSN1 smp p2e fbp obnp sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMOSP1 smp p2eb fbp obpp sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMOSN2 smn p2e fbn obnn sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMOSP2 smn p2eb fbn obpn sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* offset storage in p2e; 2/4 um. With the summing node's 1 pF the switch sets the storage
+* loop's second pole, which must stay well above the 15 MHz crossover of slow transistors at
+* -40 C and 1.7 V when low resistance raises the bias. Wider loads the summing node and couples
+* it to the output, which moves the gain ratio.
+XMOSN1 smp p2e fbp obnp sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMOSP1 smp p2eb fbp obpp sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMOSN2 smn p2e fbn obnn sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMOSP2 smn p2eb fbn obpn sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Storage switch bodies follow fbp/fbn in p2e and go to the rails after, so that no junction
 * sits between summing node and output beside Cf in p1.
