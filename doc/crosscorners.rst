@@ -6,7 +6,7 @@ The specification's corners pair slow transistors with low supply and fast ones 
 Results
 -------
 
-Run: `signoff run -j 6 crosscorners/badc_cyclic10_cross.toml` at 631c6c4 (39 s; `make crosscorners` runs the same configuration), with ota_fc and mdac_core simulated from their extraction and the other blocks from their schematics. Every row holds at both crossings.
+Run: `signoff run -j 6 crosscorners/badc_cyclic10_cross.toml` at d6e1d28 (52 s; `make crosscorners` runs the same configuration), with ota_fc and mdac_core simulated from their extraction and the other blocks from their schematics. Every row holds at both crossings.
 
 .. list-table::
    :header-rows: 1
@@ -33,12 +33,12 @@ Run: `signoff run -j 6 crosscorners/badc_cyclic10_cross.toml` at 631c6c4 (39 s; 
      - 84.9 and 94.7 deg
    * - MDAC phase margin, differential and common mode
      - >= 60 and 45 deg
-     - 81.0 and 106.8 deg
-     - 84.7 and 107.9 deg
+     - 85.7 and 106.8 deg
+     - 88.0 and 107.8 deg
    * - Gain-of-two ratio error
      - <= 0.05%
-     - 0.0187%
-     - 0.0173%
+     - 0.0225%
+     - 0.0209%
    * - Non-overlap gap
      - 4 to 10 ns
      - 5.05 ns
@@ -122,7 +122,15 @@ Hot at low supply with a high bias current
 
 The bias generator gives the most current at 85 C with low resistance, 7.1 uA with fast transistors and 7.4 uA with slow ones against 5.1 uA at tt, and the amplifiers' devices then need the most headroom, which is least at 1.7 V. At 0.5 V of differential output the first drawn OTA read 64.5 dB at ff, 1.7 V and 85 C with low passives, 70.6 dB at tt, 1.7 V and 85 C, and 62.1 dB at ss, 1.7 V and 85 C with low passives, because the pfet cascodes (at the 1.15 V end) and the nfet cascodes (at the 0.65 V end) left saturation (doc/failures.rst). The folding sources and the pfet cascodes are now twice as wide, and the two cascode bias diodes split the headroom for that corner.
 
-These three crossings are rows of their own in signoff/badc_cyclic10_crossings.toml, which CI runs. Both gain benches run there unchanged, and so do both loop benches, which read each amplifier's gain in place with every switch on its nodes. Every gain is held at 72 dB. Run: `signoff run -j 6 signoff/badc_cyclic10_crossings.toml` (31 s), on the extracted OTA and MDAC core with the other blocks from their schematics.
+Slow and cold at low supply with a high bias current
+----------------------------------------------------
+
+Slow transistors at -40 C and 1.7 V with low resistance and capacitance (ss_cold_1v7_low) raise the bias to 5.2 uA, against 3.5 uA at ss_cold, and lower the load, while the slow, cold switches keep their resistance. The MDAC's offset-storage loop, in which the storage switches and the summing node's 1 pF set the second pole, crosses over highest there. With 1/2 um storage switches it kept 58.8 deg against 60 deg (doc/failures.rst); the switches are now 2/4 um, and it keeps 74.3 deg at 14.9 MHz.
+
+Rows where the ranges cross
+---------------------------
+
+These four crossings are rows of their own in signoff/badc_cyclic10_crossings.toml, which CI runs. Both gain benches run there unchanged, and so do both loop benches, which read each amplifier's gain in place with every switch on its nodes and the phase margin of every phase. Every gain is held at 72 dB and the phase margins at 60 deg (differential) and 45 deg (common mode). Run: `signoff run signoff/badc_cyclic10_crossings.toml` at d6e1d28 (46 s of simulation), on the extracted OTA and MDAC core with the other blocks from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -132,35 +140,42 @@ These three crossings are rows of their own in signoff/badc_cyclic10_crossings.t
      - ff_hot_1v7
      - tt_hot_1v7
      - ss_hot_1v7_low
+     - ss_cold_1v7_low
    * - SHA OTA gain
      - >= 72 dB
      - 74.42 dB
      - 75.91 dB
      - 74.09 dB
+     - 78.50 dB
    * - MDAC OTA gain
      - >= 72 dB
      - 74.42 dB
      - 75.91 dB
      - 74.09 dB
+     - 78.50 dB
    * - SHA OTA gain in place
      - >= 72 dB
      - 74.42 dB
      - 75.91 dB
      - 74.08 dB
+     - 78.50 dB
    * - MDAC OTA gain in place
      - >= 72 dB
      - 74.42 dB
      - 75.91 dB
      - 74.08 dB
+     - 78.50 dB
    * - SHA phase margin, differential and common mode
      - >= 60 and 45 deg
      - 83.6 and 99.2 deg
      - 83.5 and 97.9 deg
      - 81.3 and 107.7 deg
+     - 69.5 and 108.1 deg
    * - MDAC phase margin, differential and common mode
      - >= 60 and 45 deg
-     - 81.8 and 107.0 deg
-     - 81.8 and 107.6 deg
-     - 77.7 and 109.3 deg
+     - 86.0 and 106.9 deg
+     - 86.4 and 107.6 deg
+     - 84.3 and 109.2 deg
+     - 74.3 and 108.8 deg
 
-The phase margins are printed by the same runs and are not rows of that configuration.
+Each loop bench's phase margin is the lowest over its phases: the SHA's is its residue phase with D = +1 at ss_cold_1v7_low, and the MDAC's is its offset-storage phase at every crossing.

@@ -76,20 +76,20 @@ Every figure below is from the clean-clone CI run named in the README, except wh
      - Run
    * - SNDR at fin = 2039/4096 fs, -0.5 dBFS
      - >= 56 dB
-     - 58.2 dB
+     - 58.1 dB
      - 57.4 dB (ff_hot)
      - model
      - model
    * - ENOB
      -
-     - 9.37
+     - 9.36
      - 9.24 (ff_hot)
      - model
      - model
    * - INL, best fit
      - within 0.5 LSB (stretch)
-     - 0.30 LSB
-     - 0.36 LSB (ss_hot)
+     - 0.34 LSB
+     - 0.35 LSB (ff_hot)
      - model
      - model
    * - Input-referred noise (estimate)
@@ -112,7 +112,7 @@ Every figure below is from the clean-clone CI run named in the README, except wh
      - conv
    * - Offset, mean +- 3 sigma, 30 seeds
      - within +-3 mV
-     - -0.230 to +0.250 mV
+     - -0.233 to +0.275 mV
      - (tt only)
      - extracted
      - offset
@@ -137,13 +137,13 @@ Every figure below is from the clean-clone CI run named in the README, except wh
    * - MDAC settling error at 350 ns
      - <= 0.49 mV
      - 0.031 mV
-     - 0.158 mV (ss_cold)
+     - 0.160 mV (ss_cold)
      - extracted
      - mdac_settle
    * - Gain-of-two ratio error
      - <= 0.05%
-     - 0.019%
-     - 0.022% (ff_hot)
+     - 0.023%
+     - 0.026% (ff_hot)
      - extracted
      - mdac_ratio
 
@@ -152,7 +152,7 @@ The README's results table holds every row of the specification and the project'
 Dynamic performance
 -------------------
 
-The model converts a 4096-point coherent sine at fin = 2039/4096 x fs and -0.5 dBFS, with the noise of every pass drawn from a fixed seed, and reads SNDR from the one-sided FFT with the signal in its own bin and DC left out. Its INL and DNL come from the histogram of a ramp of 16 steps a code over +-0.6 V, best fit. The figures are from the model bench in the clean-clone CI run of 631c6c4 (run: model).
+The model converts a 4096-point coherent sine at fin = 2039/4096 x fs and -0.5 dBFS, with the noise of every pass drawn from a fixed seed, and reads SNDR from the one-sided FFT with the signal in its own bin and DC left out. Its INL and DNL come from the histogram of a ramp of 16 steps a code over +-0.6 V, best fit. The figures are from the model bench in the clean-clone CI run of d6e1d28 (run: model).
 
 .. list-table::
    :header-rows: 1
@@ -165,44 +165,44 @@ The model converts a 4096-point coherent sine at fin = 2039/4096 x fs and -0.5 d
      - DNL
      - Noise (estimate)
    * - tt
-     - 58.17 dB
-     - 72.1 dB
-     - 9.37
-     - 0.30 LSB
+     - 58.12 dB
+     - 71.5 dB
+     - 9.36
+     - 0.34 LSB
      - 0.25 LSB
      - 290 uVrms
    * - ss_cold
-     - 58.99 dB
-     - 71.9 dB
-     - 9.51
+     - 58.96 dB
+     - 71.5 dB
+     - 9.50
      - 0.33 LSB
      - 0.25 LSB
-     - 234 uVrms
+     - 233 uVrms
    * - ss_hot
-     - 58.05 dB
-     - 71.6 dB
-     - 9.35
-     - 0.36 LSB
+     - 58.02 dB
+     - 71.1 dB
+     - 9.34
+     - 0.35 LSB
      - 0.25 LSB
-     - 297 uVrms
+     - 296 uVrms
    * - ff_cold
-     - 58.51 dB
-     - 74.5 dB
-     - 9.43
-     - 0.24 LSB
+     - 58.48 dB
+     - 74.3 dB
+     - 9.42
+     - 0.25 LSB
      - 0.19 LSB
      - 274 uVrms
    * - ff_hot
-     - 57.38 dB
-     - 71.5 dB
+     - 57.37 dB
+     - 70.8 dB
      - 9.24
-     - 0.31 LSB
+     - 0.35 LSB
      - 0.25 LSB
      - 344 uVrms
 
-SNDR is met at every corner with 1.4 dB to spare at the worst, ff_hot, which misses the 58 dB design target by 0.6 dB because its noise is the highest. doc/spectrum.png shows the model's spectrum at ff_hot as it was at 2cc0b46 (57.50 dB), and doc/transfer_inl.png its transfer, INL and DNL there. The INL comes from the static errors of the error budget below, the largest of which is the SHA's hold gain (0.99950 at ff_hot), which scales each pass's residue a little short of two.
+SNDR is met at every corner with 1.4 dB to spare at the worst, ff_hot, which misses the 58 dB design target by 0.6 dB because its noise is the highest. doc/spectrum.png shows the model's spectrum at ff_hot as it was at 2cc0b46 (57.50 dB), and doc/transfer_inl.png its transfer, INL and DNL there. The INL comes from the static errors of the error budget below, the largest of which is the SHA's hold gain (0.99947 at ff_hot), which scales each pass's residue a little short of two.
 
-doc/transfer_inl.png and doc/settling.png are drawn by tools/plot_datasheet.py from the run folder of the CI run of 631c6c4, and doc/spectrum.png from that of 2cc0b46 and the codes of `make spectrum` there, and doc/layout.png by tools/plot_layout.py from the GDS.
+doc/transfer_inl.png and doc/settling.png are drawn by tools/plot_datasheet.py from the run folder of the CI run of d6e1d28, and doc/spectrum.png from that of 2cc0b46 and the codes of `make spectrum` there, and doc/layout.png by tools/plot_layout.py from the GDS.
 
 .. image:: transfer_inl.png
 
@@ -265,11 +265,11 @@ The model bench prints each error referred to the input as an rms voltage: each 
      - tt (uVrms)
      - ff_hot (uVrms)
    * - SHA hold gain
-     - 54.2
-     - 48.4
+     - 56.2
+     - 50.6
    * - MDAC ratio
-     - 17.4
-     - 20.4
+     - 21.2
+     - 24.8
    * - Finite OTA gain
      - 24.6
      - 27.4
@@ -280,23 +280,23 @@ The model bench prints each error referred to the input as an rms voltage: each 
      - 0.0
      - 0.0
    * - Noise of the first sample (kT/C and OTA)
-     - 234.5
-     - 278.2
+     - 234.3
+     - 278.0
    * - Noise of the later passes (kT/C and OTA)
-     - 171.3
+     - 171.2
      - 202.7
    * - Quantization (LSB / sqrt 12)
      - 282.3
-     - 282.2
+     - 282.3
    * - Total
-     - 409.7
-     - 449.1
+     - 410.0
+     - 449.4
    * - SNDR from the budget
-     - 58.22 dB
+     - 58.21 dB
      - 57.42 dB
    * - SNDR of the model's FFT
-     - 58.17 dB
-     - 57.38 dB
+     - 58.12 dB
+     - 57.37 dB
 
 The static errors take under 0.1 dB of SNDR. Noise and quantization set it.
 
@@ -325,7 +325,7 @@ The noise is an estimate from .noise of each phase's network at its operating po
      - 229
      - 237
 
-Referred to the input, the total is 290 uVrms at tt (kT/C 101, OTA 272) and 234 to 344 uVrms over the corners, the highest at ff_hot (run: model). The folding sources were widened for headroom at 1.7 V and 85 C, which raised their gm and so their noise, by about 4 uVrms at tt. That misses the plan's target of 200 uVrms. The amplifiers' noise dominates, with flicker noise a large share of it, so a larger input pair or a higher lower end of the integral, if the offset storage supports one, is where the next 1 dB would come from.
+Referred to the input, the total is 290 uVrms at tt (kT/C 100, OTA 272) and 233 to 344 uVrms over the corners, the highest at ff_hot (run: model). The folding sources were widened for headroom at 1.7 V and 85 C, which raised their gm and so their noise, by about 4 uVrms at tt. That misses the plan's target of 200 uVrms. The amplifiers' noise dominates, with flicker noise a large share of it, so a larger input pair or a higher lower end of the integral, if the offset storage supports one, is where the next 1 dB would come from.
 
 Source impedances
 -----------------
@@ -366,14 +366,14 @@ For an ideal stage the code is floor(Vin/LSB + 512) with LSB = 2 x VREF / 1024 =
 Offset
 ------
 
-Both amplifiers store their offsets, so what is left is charge injection and the mismatch of the switches and capacitors. The stage's one-pass residue at Vin = 0 with D = 0 is the converter's input-referred offset, because the loop adds the stage's offset with weights 1, 1/2, 1/4 and so on. Over 30 fixed seeds at typical its mean +- 3 sigma lies within -0.230 to +0.250 mV, a mean of +0.010 mV (run: offset). The first drawn core added +0.17 mV to the mean, through clocks that reached one summing node more than the other, which mirroring its halves removed. The whole converter at Vin = 0 on the first three of those seeds reads the same first residue to within 0.021 mV (run: conv_offset, whose converter run reuses device evaluations within the Newton tolerance and the offset deck does not), so the stage bench stands for the converter, and its code equals the ideal loop's for an input of that offset on all three seeds.
+Both amplifiers store their offsets, so what is left is charge injection and the mismatch of the switches and capacitors. The stage's one-pass residue at Vin = 0 with D = 0 is the converter's input-referred offset, because the loop adds the stage's offset with weights 1, 1/2, 1/4 and so on. Over 30 fixed seeds at typical its mean +- 3 sigma lies within -0.233 to +0.275 mV, a mean of +0.021 mV (run: offset). The first drawn core added +0.17 mV to the mean, through clocks that reached one summing node more than the other, which mirroring its halves removed. The whole converter at Vin = 0 on the first three of those seeds reads the same first residue to within 0.032 mV (run: conv_offset, whose converter run reuses device evaluations within the Newton tolerance and the offset deck does not), so the stage bench stands for the converter, and its code equals the ideal loop's for an input of that offset on all three seeds.
 
 Design notes
 ------------
 
-Both amplifiers are folded cascodes with switched-capacitor common-mode feedback, 12 uA a side in the input pair for a gm of 167 to 223 uS over the corners on the drawn OTA (run: mdac_ota), with 0.6 pF across the outputs to set the crossover in the unity-gain phases. Their gain is 76.7 dB at worst (ss_hot) and 78.5 dB at typical over +-0.5 V of differential output (runs: sha_ota, mdac_ota). In place, with every switch of the stage on its nodes, each amplifier keeps the same gain within 0.01 dB (runs: sha_loop, mdac_loop, which read the offset-storage loop at 1 Hz), because the body switches on the amplifier nodes are 1 um long, and an open 0.15 um body switch with 0.9 V across it leaked enough at ff_hot to take the gain in place to 70.2 dB. The upper output end, 1.15 V, leaves 0.55 V at 1.7 V, and the bias current is highest at 85 C with low resistance (7.1 to 7.4 uA against 5.1 uA at tt). The folding sources (66/2 um and 30/2 um) and the pfet cascodes (36/0.75 um) are sized for that corner, and the cascode bias diode splits the headroom as about 0.33 V on the sources and 0.22 V on the cascodes there, so the gain stays at 74.1 to 75.9 dB where the ranges cross at 1.7 V and 85 C (signoff/badc_cyclic10_crossings.toml, doc/crosscorners.rst).
+Both amplifiers are folded cascodes with switched-capacitor common-mode feedback, 12 uA a side in the input pair for a gm of 167 to 223 uS over the corners on the drawn OTA (run: mdac_ota), with 0.6 pF across the outputs to set the crossover in the unity-gain phases. In the MDAC's offset storage the storage switches and the summing node's 1 pF make that loop's second pole, so they are 2/4 um: the crossover is highest at slow transistors, -40 C and 1.7 V with low passives, where the bias is raised, and the loop keeps 74.3 deg there (signoff/badc_cyclic10_crossings.toml). Their gain is 76.7 dB at worst (ss_hot) and 78.5 dB at typical over +-0.5 V of differential output (runs: sha_ota, mdac_ota). In place, with every switch of the stage on its nodes, each amplifier keeps the same gain within 0.01 dB (runs: sha_loop, mdac_loop, which read the offset-storage loop at 1 Hz), because the body switches on the amplifier nodes are 1 um long, and an open 0.15 um body switch with 0.9 V across it leaked enough at ff_hot to take the gain in place to 70.2 dB. The upper output end, 1.15 V, leaves 0.55 V at 1.7 V, and the bias current is highest at 85 C with low resistance (7.1 to 7.4 uA against 5.1 uA at tt). The folding sources (66/2 um and 30/2 um) and the pfet cascodes (36/0.75 um) are sized for that corner, and the cascode bias diode splits the headroom as about 0.33 V on the sources and 0.22 V on the cascodes there, so the gain stays at 74.1 to 75.9 dB where the ranges cross at 1.7 V and 85 C (signoff/badc_cyclic10_crossings.toml, doc/crosscorners.rst).
 
-The MDAC's capacitors are 2 + 2 units of 250 fF cap_mim_m3_1 a side, common-centroid in a 6 x 4 array whose ring of dummies and grounded fences on every metal give each unit the same surroundings. The comparator clock runs along the array's bottom edge under a met2 shield, and the summing-node routes cross it there, mirrored, so that the extraction finds no capacitance from the route to either summing node and the clock moves no residue (run: mdac_coupling). The wiring between each output and its summing node, 0.25 fF in all, would make the gain of two 0.045% low, and a small csp plate under each summing-node route restores it, so the ratio error was 0.006 to 0.009% over the corners on the first drawn core. The mirrored OTA entry adds wiring between each output and its summing node, so the gain of two is now 0.015 to 0.022% low (run: mdac_ratio), well inside the 0.05% limit, and the compensation plate has not been resized for it. The reference gain C_dac / C_fb is 1.0002 to 1.0003, a full-scale error that costs no linearity. The MDAC settles to 0.158 mV in 350 ns at ss_cold, with tau 45.0 ns (run: mdac_settle, doc/settling.png, which shows the full-scale residues at tt and ss_cold). doc/layout.png shows the core: the array on top, the two mirrored switch halves with their deep n-well pockets either side of the OTA, and the supply, clock and reference bus below.
+The MDAC's capacitors are 2 + 2 units of 250 fF cap_mim_m3_1 a side, common-centroid in a 6 x 4 array whose ring of dummies and grounded fences on every metal give each unit the same surroundings. The comparator clock runs along the array's bottom edge under a met2 shield, and the summing-node routes cross it there, mirrored, so that the extraction finds no capacitance from the route to either summing node and the clock moves no residue (run: mdac_coupling). The wiring between each output and its summing node, 0.25 fF in all, would make the gain of two 0.045% low, and a small csp plate under each summing-node route restores it, so the ratio error was 0.006 to 0.009% over the corners on the first drawn core. The mirrored OTA entry adds wiring between each output and its summing node, and the 2/4 um offset-storage switches add capacitance between them, so the gain of two is now 0.018 to 0.026% low (run: mdac_ratio), well inside the 0.05% limit, and the compensation plate has not been resized for it. The reference gain C_dac / C_fb is 1.0002 to 1.0003, a full-scale error that costs no linearity. The MDAC settles to 0.160 mV in 350 ns at ss_cold, with tau 45.1 ns (run: mdac_settle, doc/settling.png, which shows the full-scale residues at tt and ss_cold). doc/layout.png shows the core: the array on top, the two mirrored switch halves with their deep n-well pockets either side of the OTA, and the supply, clock and reference bus below.
 
 .. image:: settling.png
 
@@ -384,7 +384,7 @@ Every switch that passes a mid-rail signal has its bodies on its signal terminal
 Symmetry of the core
 --------------------
 
-The two halves of the core are mirror images down to the OTA's pins, so that a parasitic reaches one summing node as it reaches the other and leaves no offset. tools/coupling_table.py reads the flat extractions of the OTA and the core and pairs every net of one half with its mirror. A net of one half must couple to a member of a differential pair as its mirror net couples to the other member, and a shared net (clocks, vcm, rails, bias, cmo and cmi) must couple to both members alike. The limit is 10 aF, or 5 aF for a clock. vrefp and vrefn count as mirror nets. Out of 333 comparisons, 3 are outside their limit, by 15.7 aF at most. The table gives the clocks' couplings to the summing nodes, the outputs' capacitance to vss, the three comparisons outside their limit and those that were outside it before the last changes to the drawing (run: coupling_table on the core's extraction). clkc couples to neither summing node.
+The two halves of the core are mirror images down to the OTA's pins, so that a parasitic reaches one summing node as it reaches the other and leaves no offset. tools/coupling_table.py reads the flat extractions of the OTA and the core and pairs every net of one half with its mirror. A net of one half must couple to a member of a differential pair as its mirror net couples to the other member, and a shared net (clocks, vcm, rails, bias, cmo and cmi) must couple to both members alike. The limit is 10 aF, or 5 aF for a clock. vrefp and vrefn count as mirror nets. Out of 332 comparisons, 3 are outside their limit, by 15.7 aF at most. The table gives the clocks' couplings to the summing nodes, the outputs' capacitance to vss, the three comparisons outside their limit and those that were outside it before the last changes to the drawing (run: coupling_table on the core's extraction). clkc couples to neither summing node.
 
 .. list-table::
    :header-rows: 1
@@ -422,14 +422,14 @@ The two halves of the core are mirror images down to the OTA's pins, so that a p
    * - mdac_core
      - p2e to smp
      - p2e to smn
-     - 261.5
-     - 261.5
+     - 260.7
+     - 260.7
      - 5
    * - mdac_core
      - p2eb to smp
      - p2eb to smn
-     - 295.0
-     - 295.0
+     - 302.0
+     - 302.0
      - 5
    * - ota_fc
      - outp to vss
@@ -464,8 +464,8 @@ The two halves of the core are mirror images down to the OTA's pins, so that a p
    * - mdac_core
      - smp to vss
      - smn to vss
-     - 46915.2
-     - 46900.9
+     - 46975.4
+     - 46961.1
      - 10
    * - mdac_core
      - cmo to smp
@@ -492,7 +492,7 @@ The two halves of the core are mirror images down to the OTA's pins, so that a p
      - 15935.1
      - 10
 
-XMB0, the ibias diode, had no partner in the other half, and ibias and vss reached sink_p and sink_n 11 aF apart, in both cells. XMB7, a dummy of the same size with drain and source on vss, now stands opposite it. The load capacitors' crossings run on met3, so outp couples 264.8 aF to smp and outn 260.2 aF to smn. In the core, outn's crossing lies under the csp and csn risers while outp's faces the OTA's top vss line, which gave outp 35 aF more to vss, and a grounded bar over outn's crossing now brings the two within 2.5 aF. The drops of vcm and vrefp now run clear across vrefn's track, and the shield under each summing node's entry over the band's outer switches now reaches 1.2 um above the entry. What is left is inp's 13.5 aF more to vss than inn in the OTA, which smp carries into the core (14.3 aF), and vrefn's 15.7 aF more to vss than vrefp, which appeared when the OTA grew and the core above it with it (doc/failures.rst). The first is capacitance to ground, which the loop gain divides down, and its cause is not traced yet. The second sits on the references, which their sources and decoupling hold, so it moves no charge on a summing node. Over the 30 seeds the offset's mean +- 3 sigma now lies within -0.230 to +0.250 mV, a mean of +0.010 mV against +0.17 mV on the first drawn core (run: offset at tt through signoff/badc_cyclic10.toml). XMB7 moves every later device's mismatch draw, so these seeds are not the draws of the earlier -0.237 to +0.249 mV.
+XMB0, the ibias diode, had no partner in the other half, and ibias and vss reached sink_p and sink_n 11 aF apart, in both cells. XMB7, a dummy of the same size with drain and source on vss, now stands opposite it. The load capacitors' crossings run on met3, so outp couples 264.8 aF to smp and outn 260.2 aF to smn. In the core, outn's crossing lies under the csp and csn risers while outp's faces the OTA's top vss line, which gave outp 35 aF more to vss, and a grounded bar over outn's crossing now brings the two within 2.5 aF. The drops of vcm and vrefp now run clear across vrefn's track, and the shield under each summing node's entry over the band's outer switches now reaches 1.2 um above the entry. What is left is inp's 13.5 aF more to vss than inn in the OTA, which smp carries into the core (14.3 aF), and vrefn's 15.7 aF more to vss than vrefp, which appeared when the OTA grew and the core above it with it (doc/failures.rst). The first is capacitance to ground, which the loop gain divides down, and its cause is not traced yet. The second sits on the references, which their sources and decoupling hold, so it moves no charge on a summing node. Over the 30 seeds the offset's mean +- 3 sigma now lies within -0.233 to +0.275 mV, a mean of +0.021 mV against +0.17 mV on the first drawn core (run: offset at tt through signoff/badc_cyclic10.toml). XMB7 moves every later device's mismatch draw, so these seeds are not the draws of the earlier -0.237 to +0.249 mV.
 
 Power
 -----

@@ -361,9 +361,14 @@ The architecture was reviewed before design work, then again after each amendmen
      - both OTAs lose their gain at 1.7 V and 85 C with a high bias current (64.5 dB at fast transistors, 62.1 dB at slow ones with low passives)
      - serious
      - wider folding sources and pfet cascodes, cascode bias split for that corner
-     - signoff/badc_cyclic10_crossings.toml (sha_ota and mdac_ota at three crossings)
+     - signoff/badc_cyclic10_crossings.toml (sha_ota and mdac_ota at its crossings)
    * - R72
      - open 0.15 um body switches leak from the amplifier nodes to the rails, 70.2 dB in place at ff_hot against 76.8 dB alone
      - minor
      - every body switch on an amplifier node 1 um long
      - sha_loop and mdac_loop print the gain in place (rows sha_inplace_gain and mdac_inplace_gain, five corners and the crossings)
+   * - R73
+     - MDAC offset-storage loop: 58.8 deg at ss, -40 C, 1.7 V, low passives (high bias, slow 1/2 um storage switches)
+     - minor
+     - storage switches 2/4 um
+     - mdac_loop and sha_loop margins, four crossings of signoff/badc_cyclic10_crossings.toml

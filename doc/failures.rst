@@ -167,3 +167,8 @@ mdac_core: vrefp and vrefn apart to vss after the OTA grew
 ----------------------------------------------------------
 
 Once the OTA was 12.3 um taller, the switch halves and the array moved up by as much, and the coupling table found vrefp 15.7 aF short of vrefn to vss, against 5.2 aF before. The array's vss drop stands outside the p half alone. A vss stub of the same length outside the n half overshot to 17.5 aF the other way, and one of half that length to 18.0 aF, so the difference comes from where the stub meets the bus and not from its length beside the half. Both stubs were left out. A mismatch of the references' capacitance to vss moves no charge on a summing node, since both references are held by their sources and decoupling, and the item stays on signoff/pending with the other two.
+
+mdac_core: the offset-storage loop's margin at slow transistors, -40 C and 1.7 V with low passives
+-------------------------------------------------------------------------------------------------
+
+Slow transistors at -40 C and 1.7 V with low resistance and capacitance were not run until the crossings configuration took them: the cross-corner run has slow and cold at 1.9 V only, and the other crossings are hot. There the MDAC's offset-storage loop kept 58.8 deg against 60 deg at 11.5 MHz (run: mdac_loop, signoff/badc_cyclic10_crossings.toml), where ss_cold gives 63.9 deg at 8.1 MHz. Low resistance raises the bias to 5.2 uA against 3.5 uA and low capacitance lightens the load, so the crossover rises, while the storage switches keep the resistance of slow, cold transistors at 1.7 V. The 1/2 um storage switches with the summing node's 1 pF made the loop's second pole. Scratch runs of the storage case with sizes edited in the extracted netlist showed it: the switches 1.5, 2, 3 and 4 times as wide gave 69.0, 74.3, 79.7 and 82.8 deg, while a differential load 1.3 and 1.6 times as large lowered the crossover to 10.1 and 9.0 MHz and gave 59.0 and 59.2 deg, so a heavier load was no repair. The storage switches are now 2/4 um, the size of the sampling and flip switches, and the loop keeps 74.3 deg at 14.9 MHz there and 78.7 deg at ss_cold. The wider switch couples each summing node more to its output, and the gain-of-two ratio error moved from 0.0186 to 0.0226% at tt, within its 0.05% limit (run: mdac_ratio at tt). In the clean-clone CI run of d6e1d28 conv's model half took up to 20.1 s, against 11.4 s in the run of 631c6c4, but on a slower day: conv at ff_cold and -0.35 V, the two trees run side by side, gave 20.6 s with the 2/4 um switches and 15.3 s with 1/2 um, while its settling deck took 8,495 Newton iterations and 1,606 time points against 8,855 and 1,592, and three runs each of the model half's four decks took 21.9 to 29.3 s of processor time against 22.2 to 25.3 s. The switches do not add work to the model half, so the listed miss's figure is the machine's and the change stays.

@@ -33,6 +33,9 @@ def test_corner_names():
     assert corner_of("ss_cold_vin_0.122") == "ss_cold"
     assert corner_of("ff_hot_seed_2") == "ff_hot"
     assert corner_of("tt") == "tt"
+    assert corner_of("ss_cold_1v7_low") == "ss_cold_1v7_low"
+    assert corner_of("tt_hot_1v7") == "tt_hot_1v7"
+    assert corner_of("tt_sample_12") == "tt"
 
 
 def test_run_without_log_fails(tmp_path):

@@ -4,6 +4,7 @@ A run's time is taken from its folder: the command file (run.log.cmd for a deck,
 for a command bench) is written as the run starts and its log is last written as it ends.
 """
 
+import re
 import sys
 from collections import defaultdict
 from pathlib import Path
@@ -34,10 +35,15 @@ def runs(folder):
     return found
 
 
+# what a swept case adds to its corner's name: one parameter and its value, such as _vin_-0.45
+SWEPT = re.compile(r"_[a-z]+_-?[0-9.]+")
+
+
 def corner_of(case):
-    """The corner a case folder names, such as tt or ss_cold_vin_0.15, or the whole name."""
+    """The corner a case folder names, such as tt or ss_cold_vin_0.15, or the whole name, so that
+    a corner of another configuration (ss_cold_1v7_low) is not taken for one of the five."""
     for corner in sorted(CORNERS, key=len, reverse=True):
-        if case == corner or case.startswith(corner + "_"):
+        if case == corner or (case.startswith(corner) and SWEPT.fullmatch(case[len(corner):])):
             return corner
     return case
 

@@ -54,31 +54,31 @@ signoff/badc_cyclic10_core.toml checks both drawn cells (DRC, LVS, extraction) w
 
 ## Results
 
-All figures are from one `signoff run signoff/badc_cyclic10.toml` in a clean clone (the CI run of 631c6c4, CI time below), at the five corners of the specification (tt at 1.8 V and 27 C, ss at 1.7 V and -40 and 85 C, ff at 1.9 V and -40 and 85 C). "Extracted" means that the run simulated the extraction of the drawn MDAC core and OTA (capacitance only), with every other block from its schematic.
+All figures are from one `signoff run signoff/badc_cyclic10.toml` in a clean clone (the CI run of d6e1d28, CI time below), at the five corners of the specification (tt at 1.8 V and 27 C, ss at 1.7 V and -40 and 85 C, ff at 1.9 V and -40 and 85 C). "Extracted" means that the run simulated the extraction of the drawn MDAC core and OTA (capacitance only), with every other block from its schematic.
 
 | Figure | Limit | Typical | Worst corner | Source | Run |
 |---|---|---|---|---|---|
 | SHA OTA DC gain | >= 72 dB | 78.5 dB | 76.7 dB (ss_hot) | extracted OTA | sha_ota |
 | MDAC OTA DC gain | >= 72 dB | 78.5 dB | 76.7 dB (ss_hot) | extracted OTA | mdac_ota |
-| MDAC settling error at 350 ns | <= 0.49 mV | 0.031 mV | 0.158 mV (ss_cold, tau 45.0 ns) | extracted core | mdac_settle |
-| Gain-of-two ratio error | <= 0.05% | 0.0186% | 0.0219% (ff_hot) | extracted core | mdac_ratio |
+| MDAC settling error at 350 ns | <= 0.49 mV | 0.031 mV | 0.160 mV (ss_cold, tau 45.1 ns) | extracted core | mdac_settle |
+| Gain-of-two ratio error | <= 0.05% | 0.0226% | 0.0264% (ff_hot) | extracted core | mdac_ratio |
 | Residue error from the clock route | <= 0.12 mV | 0 mV | 0 mV | extracted core | mdac_coupling |
-| Offset, mean +- 3 sigma, 30 seeds | within +-3 mV | -0.230 to +0.250 mV | (tt only) | extracted core, schematic SHA | offset |
+| Offset, mean +- 3 sigma, 30 seeds | within +-3 mV | -0.233 to +0.275 mV | (tt only) | extracted core, schematic SHA | offset |
 | Supply power at 100 kS/s | <= 0.6 mW | 0.257 mW | (tt only) | extracted core | power |
 | Code error, ten inputs, typical | <= 2 LSB | 0 LSB | | extracted core | conv |
-| Code error, ten inputs | <= 2 LSB | 0 LSB | 1 LSB (-0.05 V at ss_cold) | extracted core | conv |
+| Code error, ten inputs | <= 2 LSB | 0 LSB | 1 LSB (-0.05 and +0.25 V at ss_cold) | extracted core | conv |
 | SHA phase margin, differential | >= 60 deg | 84.0 deg | 74.2 deg (ss_cold) | extracted core | sha_loop |
 | SHA phase margin, common mode | >= 45 deg | 96.3 deg | 95.2 deg (ff_cold) | extracted core | sha_loop |
-| MDAC phase margin, differential | >= 60 deg | 82.8 deg | 63.9 deg (ss_cold) | extracted core | mdac_loop |
-| MDAC phase margin, common mode | >= 45 deg | 107.2 deg | 105.6 deg (ff_cold) | extracted core | mdac_loop |
+| MDAC phase margin, differential | >= 60 deg | 86.8 deg | 78.7 deg (ss_cold) | extracted core | mdac_loop |
+| MDAC phase margin, common mode | >= 45 deg | 107.1 deg | 105.6 deg (ff_cold) | extracted core | mdac_loop |
 | Bias start-up | <= 10 us | 0.24 us | 0.33 us (ss_cold) | schematic | bias_start |
 | Logic bench failures | 0 | 0 | | RTL | logic_tb |
 | Unknown outputs after reset | 0 | 0 | | RTL | logic_reset |
 | Setup and hold slack, slow and fast, 5% derate | >= 0 ns | 399.9 ns and 0.17 ns | | routed sky130hd | logic_flow |
 | Routing violations | 0 | 0 | | routed sky130hd | logic_flow |
-| Model SNDR near Nyquist | >= 56 dB | 58.2 dB | 57.4 dB (ff_hot) | model, extracted core's parameters | model |
-| Model against transistor codes | <= 1 LSB | 0 LSB | 1 LSB (-0.05 V at ss_cold) | model and extracted core | conv |
-| INL (stretch) | within 0.5 LSB | 0.30 LSB | 0.36 LSB (ss_hot) | model | model |
+| Model SNDR near Nyquist | >= 56 dB | 58.1 dB | 57.4 dB (ff_hot) | model, extracted core's parameters | model |
+| Model against transistor codes | <= 1 LSB | 0 LSB | 1 LSB (-0.05 and +0.25 V at ss_cold) | model and extracted core | conv |
+| INL (stretch) | within 0.5 LSB | 0.34 LSB | 0.35 LSB (ff_hot) | model | model |
 
 The project adds rows of its own for the parts that the specification's rows rest on:
 
@@ -99,17 +99,17 @@ The project adds rows of its own for the parts that the specification's rows res
 | Over-range codes on the wrong half of the range | 0 | 0 | 0 | extracted core | over_range |
 | SHA OTA DC gain in place, every switch on its nodes, output over +-0.5 V | >= 72 dB | 78.5 dB | 76.7 dB (ss_hot) | extracted core | sha_loop |
 | MDAC OTA DC gain in place, every switch on its nodes, output over +-0.5 V | >= 72 dB | 78.5 dB | 76.7 dB (ss_hot) | extracted core | mdac_loop |
-| Converter's first residue at Vin = 0 against the offset bench's vos_mv, same seed, 3 seeds | <= 0.1 mV | 0.021 mV, worst of 3 | (tt only) | extracted core | conv_offset |
+| Converter's first residue at Vin = 0 against the offset bench's vos_mv, same seed, 3 seeds | <= 0.1 mV | 0.032 mV, worst of 3 | (tt only) | extracted core | conv_offset |
 | Converter's code at Vin = 0 against the ideal loop fed vos_mv, 3 seeds | <= 1 LSB | 0 LSB | (tt only) | extracted core | conv_offset |
 | First code after the supply ramp and reset, 0.15 V, against the ideal loop | <= 2 LSB | 0 LSB (665, VALID at 17.28 us) | (tt only) | extracted core | power |
 
-The drawn blocks alone, in signoff/badc_cyclic10_core.toml (the five corners, biased by the bench at 5 uA): DRC clean, LVS matched, OTA gain 76.6 dB at worst (ss_hot), ratio error 0.0215% at worst (ff_hot), about 28,400 um2 for the core with about 4,800 um2 of it in the OTA.
+The drawn blocks alone, in signoff/badc_cyclic10_core.toml (the five corners, biased by the bench at 5 uA): DRC clean, LVS matched, OTA gain 76.6 dB at worst (ss_hot), ratio error 0.0261% at worst (ff_hot), about 28,400 um2 for the core with about 4,800 um2 of it in the OTA.
 
-The amplifiers' gain is read twice. sha_ota and mdac_ota load the OTA with its capacitors alone, and sha_loop and mdac_loop read the loop gain at 1 Hz in the offset-storage phase, where the feedback factor is one, with every switch of the stage on the OTA's nodes and the output moved over +-0.5 V by the cut sources. The two agree within 0.01 dB at every corner, because every body switch on an amplifier node is 1 um long (doc/failures.rst). signoff/badc_cyclic10_crossings.toml holds both readings at 72 dB where the supply and temperature ranges cross the transistor corners at their hottest and lowest supply: 74.4 dB at ff, 1.7 V and 85 C with low passives, 75.9 dB at tt, 1.7 V and 85 C, and 74.1 dB at ss, 1.7 V and 85 C with low passives (doc/crosscorners.rst).
+The amplifiers' gain is read twice. sha_ota and mdac_ota load the OTA with its capacitors alone, and sha_loop and mdac_loop read the loop gain at 1 Hz in the offset-storage phase, where the feedback factor is one, with every switch of the stage on the OTA's nodes and the output moved over +-0.5 V by the cut sources. The two agree within 0.01 dB at every corner, because every body switch on an amplifier node is 1 um long (doc/failures.rst). signoff/badc_cyclic10_crossings.toml holds both readings at 72 dB where the supply and temperature ranges cross the transistor corners at their hottest and lowest supply: 74.4 dB at ff, 1.7 V and 85 C with low passives, 75.9 dB at tt, 1.7 V and 85 C, and 74.1 dB at ss, 1.7 V and 85 C with low passives. It also holds both loops' phase margins at 60 and 45 deg there and at ss, 1.7 V and -40 C with low passives, where the raised bias puts the MDAC's offset-storage loop at its highest crossover: 74.3 deg with 2/4 um storage switches (doc/crosscorners.rst).
 
 conv_offset runs benches/offset.sp and the whole converter at Vin = 0 on one seed. Both instantiate the reset inverter, clock generator, bias, SHA and MDAC first and in the same order, and the kit's mismatch draws follow the order of instances, so those blocks get the same draws in both runs.
 
-The extraction finds no capacitance between the clock route and either summing node, so the clock-coupling error is 0 at every corner (mdac_coupling prints route_smp_af and route_smn_af). Opening the shield over one crossing by 3 um gives 99.5 aF (the shield_gap fault). The two halves of the core are mirror images down to the OTA's pins, and tools/coupling_table.py prints each net's coupling to a pair member beside its mirror net's from `signoff extract`. Every clock reaches smp and smn alike, and outp couples to smp within 4.6 aF of outn to smn, but 3 of 333 comparisons are still over their 10 aF limit, inp against inn to vss in the OTA (13.5 aF), smp against smn to vss in the core (14.3 aF) and vrefp against vrefn to vss (15.7 aF), and stand on signoff/pending (doc/datasheet.rst, Symmetry of the core). Mirroring moved the offset's mean from +0.17 mV on the first drawn core to +0.010 mV (run: offset), and the converter now codes all ten inputs exactly at tt. The extra wiring between each output and its summing node made the ratio error negative, -0.019% at tt.
+The extraction finds no capacitance between the clock route and either summing node, so the clock-coupling error is 0 at every corner (mdac_coupling prints route_smp_af and route_smn_af). Opening the shield over one crossing by 3 um gives 99.5 aF (the shield_gap fault). The two halves of the core are mirror images down to the OTA's pins, and tools/coupling_table.py prints each net's coupling to a pair member beside its mirror net's from `signoff extract`. Every clock reaches smp and smn alike, and outp couples to smp within 4.6 aF of outn to smn, but 3 of 332 comparisons are still over their 10 aF limit, inp against inn to vss in the OTA (13.5 aF), smp against smn to vss in the core (14.3 aF) and vrefp against vrefn to vss (15.7 aF), and stand on signoff/pending (doc/datasheet.rst, Symmetry of the core). The offset's mean is +0.021 mV, against +0.17 mV on the first drawn core, whose halves were not mirrored (run: offset), and the converter now codes all ten inputs exactly at tt. The extra wiring between each output and its summing node, and the 2/4 um storage switches between them, make the ratio error negative, -0.023% at tt.
 
 The first conversion after RST_N rises is flagged, so a conversion after wake-up costs one conversion: the first VALID comes at 15.47 us in the converter run and at 17.28 us after the supply ramp (runs: conv, power). The over-range run converts +0.6, +0.8, -0.45, -0.6, -0.8 and +0.45 V back to back from time 0 and then holds the last residue for one conversion. The held residue moves by 0.041 LSB at most (ss_hot), which bounds the leakage of the open switches. The reference seen at the MDAC is 499.87 mV (run: conv at 0.15 V, tt).
 
@@ -117,26 +117,26 @@ The first conversion after RST_N rises is flagged, so a conversion after wake-up
 
 CI's budget is its run time, the sum of every simulation's own time, because machines differ in how well parallel ngspice runs share the cores: on one 8-core machine eight converter runs side by side each ran 2.3 to 3.5 times slower than one alone. The budget is 11,000 s, so that CI lands within its 120 minutes on a machine with two cores, where two runs at a time take about half the sum. `make test` prints each run's time and their sum (tools/run_times.py, from the run folders signoff leaves).
 
-On a clean clone of 631c6c4 with 8 cores and an empty HOME, .ci/run passed in 22.8 minutes with eight simulations at a time (JOBS=8), with SIGNOFF PASS for all three configurations. The runs added up to 8,954 s in signoff/badc_cyclic10.toml, 9 s in signoff/badc_cyclic10_core.toml and 150 s in signoff/badc_cyclic10_crossings.toml, 9,113 s in all against the budget of 11,000 s. A clean clone of 47ddfb1, which since 631c6c4 changes only documents and comments, passed with the default of four simulations at a time in 39.1 minutes, with every figure the same and 8,497 s summed (8,334, 13 and 150 s). Each bench's time for one run in the first of the two (tools/run_times.py):
+On a clean clone of d6e1d28 with 8 cores and an empty HOME, .ci/run passed in 49.2 minutes with the default of four simulations at a time, with SIGNOFF PASS for all three configurations. The runs added up to 10,287 s in signoff/badc_cyclic10.toml, 19 s in signoff/badc_cyclic10_core.toml and 287 s in signoff/badc_cyclic10_crossings.toml, 10,593 s in all against the budget of 11,000 s. The machine ran slower that day than for the earlier runs: the comparator bench at tt, which the change at d6e1d28 does not touch, took 43 s alone (`signoff sim`) and 44 s in CI, against 31 s with eight at a time in the CI run of 631c6c4, which summed 9,113 s in 22.8 minutes. Each bench's time for one run in the CI run of d6e1d28 (tools/run_times.py):
 
 | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| conv, each of 10 inputs, with its model half | 89 to 101 s | 77 to 98 s | 74 to 83 s | 86 to 101 s | 71 to 92 s |
-| model (eight parameter decks, then the loop) | 71 s | 70 s | 65 s | 85 s | 65 s |
-| decision_window (four inputs back to back) | | 216 s | | | 189 s |
-| over_range (six conversions and a held residue) | 312 s | 325 s | 296 s | 313 s | 286 s |
-| mdac_settle (eight cases) | 61 s | 66 s | 59 s | 78 s | 61 s |
-| mdac_coupling | 35 s | 36 s | 35 s | 51 s | 35 s |
-| comparator | 31 s | 30 s | 29 s | 31 s | 29 s |
-| sha_loop, mdac_loop, with the in-place gain | 27 s, 24 s | 26 s, 25 s | 27 s, 24 s | 30 s, 26 s | 5 s, 4 s |
-| clkgen | 9 s | 9 s | 10 s | 9 s | 9 s |
-| offset, each of 30 seeds | 7 to 9 s | | | | |
-| conv_offset, each of 3 seeds (offset deck, then converter) | 75 to 76 s | | | | |
-| power | 209 s | | | | |
-| sha_ota, mdac_ota, mdac_ratio, bias_start, refsel | 1 to 2 s each | | | | |
-| logic_tb, logic_reset, logic_flow (no corners) | 4 s, under 1 s, 137 s | | | | |
+| conv, each of 10 inputs, with its model half | 78 to 92 s | 87 to 113 s | 74 to 96 s | 78 to 112 s | 74 to 92 s |
+| model (eight parameter decks, then the loop) | 83 s | 88 s | 86 s | 101 s | 81 s |
+| decision_window (four inputs back to back) | | 234 s | | | 196 s |
+| over_range (six conversions and a held residue) | 320 s | 344 s | 325 s | 350 s | 325 s |
+| mdac_settle (eight cases) | 77 s | 71 s | 73 s | 90 s | 68 s |
+| mdac_coupling | 43 s | 48 s | 39 s | 54 s | 41 s |
+| comparator | 44 s | 45 s | 39 s | 40 s | 40 s |
+| sha_loop, mdac_loop, with the in-place gain | 41 s, 31 s | 33 s, 30 s | 35 s, 29 s | 38 s, 38 s | 7 s, 6 s |
+| clkgen | 12 s | 11 s | 13 s | 13 s | 14 s |
+| offset, each of 30 seeds | 7 to 15 s | | | | |
+| conv_offset, each of 3 seeds (offset deck, then converter) | 77 to 85 s | | | | |
+| power | 170 s | | | | |
+| sha_ota, mdac_ota, mdac_ratio, bias_start, refsel | 1 to 5 s each | | | | |
+| logic_tb, logic_reset, logic_flow (no corners) | 6 s, under 1 s, 178 s | | | | |
 
-The crossings configuration runs sha_loop and mdac_loop in 21 to 26 s and both gain benches in 1 s at each of its three corners. The faults took 482 s: cf_one_unit reruns the model bench at five corners (58 to 77 s each), the shield gap reruns mdac_coupling (22 to 37 s each), and cascode_length reruns mdac_ota (1 s each). conv holds 4,399 s of the sum and over_range 1,533 s. The behavioural model takes 356 s for the model bench, 326 s for its fault and 385 s for conv's model half, which took 1.8 to 11.4 s a run (conv prints model_seconds, summed over the 50 runs) against an aim of 10 s.
+The crossings configuration runs sha_loop and mdac_loop in 31 to 37 s and both gain benches in 1 to 2 s at each of its four corners. The faults took 1,149 s: cf_one_unit reruns the model bench at five corners (77 to 210 s each), the shield gap reruns mdac_coupling (33 to 81 s each), and cascode_length reruns mdac_ota (2 to 4 s each). A fault's times overstate its simulation, because the command files of its five corners are written together and the runs then wait for a free slot: cf_one_unit's model bench wrote its first deck 77 to 123 s after its command file at four of its corners, and its eight decks took 87 s at ff_hot against the 210 s counted. conv holds 4,493 s of the sum and over_range 1,665 s. The behavioural model takes 439 s for the model bench and 559 s for conv's model half, which took 3.6 to 20.1 s a run (conv prints model_seconds, summed over the 50 runs) against an aim of 10 s.
 
 What was cut, with nothing dropped and every bench at reltol = 1e-4:
 - The first conversion after reset is flagged, so conv holds RST_N low for half a period and ends 18 periods in, just after it reads the first code, in place of 32 periods.
@@ -146,7 +146,7 @@ What was cut, with nothing dropped and every bench at reltol = 1e-4:
 - The transient benches (the converter runs, power, mdac_settle, mdac_coupling and offset) factor their matrix with KLU in place of Sparse 1.3. Beside each other, the converter run at tt and 0.15 V took 88 s against 106 s, with the factor time down from 17.9 to 9.9 s and the same code, and every figure of those benches at tt was unchanged. The loop benches keep Sparse 1.3, because with KLU their .ac gave a loop gain of -153 dB in the hold and storage cases.
 - offset and mdac_coupling take a 5 ns maximum step in place of their 1 ns print step, which halves their time. offset's mean +- 3 sigma moved by 0.3 uV, and the shield-gap fault still reads 0.344 mV.
 - The converter runs (conv, conv_offset, decision_window, over_range) and power take `.option bypass=1`, so a device keeps its last evaluation while its terminal voltages move less than the Newton tolerance. With one thread, as signoff runs ngspice, 70% of a converter run went to device evaluation. Beside each other, the converter deck at tt and 0.05 V took 68 s against 83 s, with 14,073 accepted points against 14,101, the same code, and the stage's first five residues within 4.2 uV of the run without bypass (each later pass doubles that difference). Every code and figure of the clean-clone run stayed the same but two: the converter-offset gap, which compares the converter's first residue with the offset deck's, went from 0.002 to 0.010 mV at worst, and the power from 0.255649 to 0.255655 mW. mdac_settle, mdac_coupling and offset keep full evaluation, because their figures are a few uV and bypass moved them by up to 8 uV (mdac_settle at tt read 0.027 mV against 0.020 mV).
-- CI runs one simulation a core, at most four (`make test`, JOBS set from `nproc`). On the slower 8-core machine four converter decks side by side took 46 s each and eight took 105 s each, so four finish more runs an hour there. On this machine eight at a time finished the clean clone of 631c6c4 in 22.8 minutes, and four at a time that of 47ddfb1 in 39.1 minutes, past the specification's aim of 30 minutes on 8 cores.
+- CI runs one simulation a core, at most four (`make test`, JOBS set from `nproc`). On the slower 8-core machine four converter decks side by side took 46 s each and eight took 105 s each, so four finish more runs an hour there. On this machine eight at a time finished the clean clone of 631c6c4 in 22.8 minutes, and four at a time that of 47ddfb1 in 39.1 minutes and that of d6e1d28, on a slower day, in 49.2 minutes, past the specification's aim of 30 minutes on 8 cores.
 
 Two attempts on the converter run did not help (doc/failures.rst): Gear integration took longer, and a higher iteration limit changed nothing, because the rejected points fail on truncation error. About 700 of each period's 790 points fall in the 50 ns after its two clock edges, where the comparators regenerate and the switches and amplifiers slew.
 
