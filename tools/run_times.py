@@ -1,7 +1,9 @@
 """Run time of every simulation in a signoff run folder, per bench and corner, and their sum.
 
 A run's time is taken from its folder: the command file (run.log.cmd for a deck, command.log.cmd
-for a command bench) is written as the run starts and its log is last written as it ends.
+for a command bench) is written as the run starts and its log is last written as it ends. A
+fault's command files are written for all its corners at once, so a fault's times also hold the
+wait of its later corners for a free slot.
 """
 
 import re
