@@ -1,9 +1,10 @@
 """Run time of every simulation in a signoff run folder, per bench and corner, and their sum.
 
 A run's time is taken from its folder: the command file (run.log.cmd for a deck, command.log.cmd
-for a command bench) is written as the run starts and its log is last written as it ends. A
-fault's command files are written for all its corners at once, so a fault's times also hold the
-wait of its later corners for a free slot.
+for a command bench) is written as the run starts and its log is last written as it ends. That
+start can come before the simulation's: in a fault run of the model bench, four corners wrote
+their first deck 77 to 123 s after their command file, as another corner's run ended, and that
+wait is counted.
 """
 
 import re

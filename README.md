@@ -136,7 +136,7 @@ On a clean clone of d6e1d28 with 8 cores and an empty HOME, .ci/run passed in 49
 | sha_ota, mdac_ota, mdac_ratio, bias_start, refsel | 1 to 5 s each | | | | |
 | logic_tb, logic_reset, logic_flow (no corners) | 6 s, under 1 s, 178 s | | | | |
 
-The crossings configuration runs sha_loop and mdac_loop in 31 to 37 s and both gain benches in 1 to 2 s at each of its four corners. The faults took 1,149 s: cf_one_unit reruns the model bench at five corners (77 to 210 s each), the shield gap reruns mdac_coupling (33 to 81 s each), and cascode_length reruns mdac_ota (2 to 4 s each). A fault's times overstate its simulation, because the command files of its five corners are written together and the runs then wait for a free slot: cf_one_unit's model bench wrote its first deck 77 to 123 s after its command file at four of its corners, and its eight decks took 87 s at ff_hot against the 210 s counted. conv holds 4,493 s of the sum and over_range 1,665 s. The behavioural model takes 439 s for the model bench and 559 s for conv's model half, which took 3.6 to 20.1 s a run (conv prints model_seconds, summed over the 50 runs) against an aim of 10 s.
+The crossings configuration runs sha_loop and mdac_loop in 31 to 37 s and both gain benches in 1 to 2 s at each of its four corners. The faults took 1,149 s: cf_one_unit reruns the model bench at five corners (77 to 210 s each), the shield gap reruns mdac_coupling (33 to 81 s each), and cascode_length reruns mdac_ota (2 to 4 s each). A fault's times can overstate its simulation: at four of its corners cf_one_unit's model bench wrote its first deck 77 to 123 s after its command file, each as another corner's run ended, and its eight decks took 87 s at ff_hot against the 210 s counted. conv holds 4,493 s of the sum and over_range 1,665 s. The behavioural model takes 439 s for the model bench and 559 s for conv's model half, which took 3.6 to 20.1 s a run (conv prints model_seconds, summed over the 50 runs) against an aim of 10 s.
 
 What was cut, with nothing dropped and every bench at reltol = 1e-4:
 - The first conversion after reset is flagged, so conv holds RST_N low for half a period and ends 18 periods in, just after it reads the first code, in place of 32 periods.
