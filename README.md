@@ -117,7 +117,7 @@ The first conversion after RST_N rises is flagged, so a conversion after wake-up
 
 CI's budget is its run time, the sum of every simulation's own time, because machines differ in how well parallel ngspice runs share the cores: on one 8-core machine eight converter runs side by side each ran 2.3 to 3.5 times slower than one alone. The budget is 11,000 s, so that CI lands within its 120 minutes on a machine with two cores, where two runs at a time take about half the sum. `make test` prints each run's time and their sum (tools/run_times.py, from the run folders signoff leaves).
 
-On a clean clone of d6e1d28 with 8 cores and an empty HOME, .ci/run passed in 49.2 minutes with the default of four simulations at a time, with SIGNOFF PASS for all three configurations. The runs added up to 10,287 s in signoff/badc_cyclic10.toml, 19 s in signoff/badc_cyclic10_core.toml and 287 s in signoff/badc_cyclic10_crossings.toml, 10,593 s in all against the budget of 11,000 s. The machine ran slower that day than for the earlier runs: the comparator bench at tt, which the change at d6e1d28 does not touch, took 43 s alone (`signoff sim`) and 44 s in CI, against 31 s with eight at a time in the CI run of 631c6c4, which summed 9,113 s in 22.8 minutes. Each bench's time for one run in the CI run of d6e1d28 (tools/run_times.py):
+On a clean clone of d6e1d28 with 8 cores and an empty HOME, .ci/run passed in 49.2 minutes with the default of four simulations at a time, with SIGNOFF PASS for all three configurations. The runs added up to 10,287 s in signoff/badc_cyclic10.toml, 19 s in signoff/badc_cyclic10_core.toml and 287 s in signoff/badc_cyclic10_crossings.toml, 10,593 s in all against the budget of 11,000 s. The machine ran slower that day than for the earlier runs: the comparator bench at tt, which the change at d6e1d28 does not touch, took 43 s alone (`signoff sim`) and 44 s in CI, against 31 s with eight at a time in the CI run of 631c6c4, which summed 9,113 s in 22.8 minutes. A clean clone of 716863c, which since d6e1d28 changes only documents and the labels of tools/run_times.py, passed later that day in 55.3 minutes with every figure the same, but its runs added up to 12,142 s (11,838, 18 and 286 s), over the budget, with the comparator bench at tt at 54 s; signoff/pending lists it. Each bench's time for one run in the CI run of d6e1d28 (tools/run_times.py):
 
 | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
