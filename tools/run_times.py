@@ -12,8 +12,6 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
-
 
 def runs(folder):
     """(group, bench, case, seconds) for every run below a signoff run folder."""
@@ -39,16 +37,13 @@ def runs(folder):
 
 
 # what a swept case adds to its corner's name: one parameter and its value, such as _vin_-0.45
-SWEPT = re.compile(r"_[a-z]+_-?[0-9.]+")
+SWEPT = re.compile(r"_[a-z]+_-?[0-9.]+$")
 
 
 def corner_of(case):
-    """The corner a case folder names, such as tt or ss_cold_vin_0.15, or the whole name, so that
-    a corner of another configuration (ss_cold_1v7_low) is not taken for one of the five."""
-    for corner in sorted(CORNERS, key=len, reverse=True):
-        if case == corner or (case.startswith(corner) and SWEPT.fullmatch(case[len(corner):])):
-            return corner
-    return case
+    """The corner a case folder names: ss_cold for ss_cold_vin_0.15, and the whole name where
+    nothing swept follows it (tt, ss_cold_1v7_low)."""
+    return SWEPT.sub("", case, count=1)
 
 
 def table(found):
