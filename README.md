@@ -117,26 +117,26 @@ The first conversion after RST_N rises is flagged, so a conversion after wake-up
 
 CI's budget is its run time, the sum of every simulation's own time, because machines differ in how well parallel ngspice runs share the cores: on one 8-core machine eight converter runs side by side each ran 2.3 to 3.5 times slower than one alone. The budget is 11,000 s, so that CI lands within its 120 minutes on a machine with two cores, where two runs at a time take about half the sum. `make test` prints each run's time and their sum (tools/run_times.py, from the run folders signoff leaves).
 
-On a clean clone of d6e1d28 with 8 cores and an empty HOME, .ci/run passed in 49.2 minutes with the default of four simulations at a time, with SIGNOFF PASS for all three configurations. The runs added up to 10,287 s in signoff/badc_cyclic10.toml, 19 s in signoff/badc_cyclic10_core.toml and 287 s in signoff/badc_cyclic10_crossings.toml, 10,593 s in all against the budget of 11,000 s. The machine ran slower that day than for the earlier runs: the comparator bench at tt, which the change at d6e1d28 does not touch, took 43 s alone (`signoff sim`) and 44 s in CI, against 31 s with eight at a time in the CI run of 631c6c4, which summed 9,113 s in 22.8 minutes. A clean clone of 716863c, which since d6e1d28 changes only documents and the labels of tools/run_times.py, passed later that day in 55.3 minutes with every figure the same, but its runs added up to 12,142 s (11,838, 18 and 286 s), over the budget, with the comparator bench at tt at 54 s; signoff/pending lists it. Each bench's time for one run in the CI run of d6e1d28 (tools/run_times.py):
+On a clean clone of b2340d8 with 8 cores and an empty HOME, .ci/run passed in 46.4 minutes with the default of four simulations at a time, with SIGNOFF PASS for all three configurations. The runs added up to 9,832 s in signoff/badc_cyclic10.toml, 19 s in signoff/badc_cyclic10_core.toml and 268 s in signoff/badc_cyclic10_crossings.toml, 10,119 s in all against the budget of 11,000 s. The same simulations, with every figure the same, ran slower in the three clean-clone runs before it on the same machine that day: d6e1d28 summed 10,593 s in 49.2 minutes, 716863c 12,142 s in 55.3 minutes and 4391359 11,902 s in 55.1 minutes, over the budget, with the comparator bench at tt at 44, 54 and 40 s against 36 s in the run of b2340d8 and 31 s in the run of 631c6c4 (9,113 s in 22.8 minutes with eight at a time). The budget therefore holds with a margin of under 10% on this machine, and not on its slower hours. Each bench's time for one run in the CI run of b2340d8 (tools/run_times.py):
 
 | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| conv, each of 10 inputs, with its model half | 78 to 92 s | 87 to 113 s | 74 to 96 s | 78 to 112 s | 74 to 92 s |
-| model (eight parameter decks, then the loop) | 83 s | 88 s | 86 s | 101 s | 81 s |
-| decision_window (four inputs back to back) | | 234 s | | | 196 s |
-| over_range (six conversions and a held residue) | 320 s | 344 s | 325 s | 350 s | 325 s |
-| mdac_settle (eight cases) | 77 s | 71 s | 73 s | 90 s | 68 s |
-| mdac_coupling | 43 s | 48 s | 39 s | 54 s | 41 s |
-| comparator | 44 s | 45 s | 39 s | 40 s | 40 s |
-| sha_loop, mdac_loop, with the in-place gain | 41 s, 31 s | 33 s, 30 s | 35 s, 29 s | 38 s, 38 s | 7 s, 6 s |
-| clkgen | 12 s | 11 s | 13 s | 13 s | 14 s |
-| offset, each of 30 seeds | 7 to 15 s | | | | |
-| conv_offset, each of 3 seeds (offset deck, then converter) | 77 to 85 s | | | | |
-| power | 170 s | | | | |
-| sha_ota, mdac_ota, mdac_ratio, bias_start, refsel | 1 to 5 s each | | | | |
-| logic_tb, logic_reset, logic_flow (no corners) | 6 s, under 1 s, 178 s | | | | |
+| conv, each of 10 inputs, with its model half | 87 to 110 s | 78 to 103 s | 64 to 94 s | 87 to 113 s | 60 to 89 s |
+| model (eight parameter decks, then the loop) | 86 s | 96 s | 80 s | 101 s | 77 s |
+| decision_window (four inputs back to back) | | 214 s | | | 183 s |
+| over_range (six conversions and a held residue) | 289 s | 300 s | 273 s | 301 s | 288 s |
+| mdac_settle (eight cases) | 88 s | 74 s | 81 s | 112 s | 70 s |
+| mdac_coupling | 40 s | 45 s | 40 s | 50 s | 39 s |
+| comparator | 36 s | 35 s | 34 s | 37 s | 35 s |
+| sha_loop, mdac_loop, with the in-place gain | 30 s, 31 s | 31 s, 29 s | 34 s, 30 s | 37 s, 39 s | 7 s, 6 s |
+| clkgen | 12 s | 12 s | 12 s | 11 s | 11 s |
+| offset, each of 30 seeds | 7 to 12 s | | | | |
+| conv_offset, each of 3 seeds (offset deck, then converter) | 70 to 76 s | | | | |
+| power | 189 s | | | | |
+| sha_ota, mdac_ota, mdac_ratio, bias_start, refsel | 1 to 3 s each | | | | |
+| logic_tb, logic_reset, logic_flow (no corners) | 6 s, under 1 s, 160 s | | | | |
 
-The crossings configuration runs sha_loop and mdac_loop in 31 to 37 s and both gain benches in 1 to 2 s at each of its four corners. The faults took 1,149 s: cf_one_unit reruns the model bench at five corners (77 to 210 s each), the shield gap reruns mdac_coupling (33 to 81 s each), and cascode_length reruns mdac_ota (2 to 4 s each). A fault's times can overstate its simulation: at four of its corners cf_one_unit's model bench wrote its first deck 77 to 123 s after its command file, each as another corner's run ended, and its eight decks took 87 s at ff_hot against the 210 s counted. conv holds 4,493 s of the sum and over_range 1,665 s. The behavioural model takes 439 s for the model bench and 559 s for conv's model half, which took 3.6 to 20.1 s a run (conv prints model_seconds, summed over the 50 runs) against an aim of 10 s.
+The crossings configuration runs sha_loop and mdac_loop in 27 to 39 s and both gain benches in 1 to 2 s at each of its four corners. The faults took 1,073 s: cf_one_unit reruns the model bench at five corners (74 to 167 s each), the shield gap reruns mdac_coupling (34 to 81 s each), and cascode_length reruns mdac_ota (2 to 3 s each). A fault's times can overstate its simulation: in the run of d6e1d28, at four of its corners cf_one_unit's model bench wrote its first deck 77 to 123 s after its command file, each as another corner's run ended, and its eight decks took 87 s at ff_hot against the 210 s counted. conv holds 4,438 s of the sum and over_range 1,451 s. The behavioural model takes 439 s for the model bench and 546 s for conv's model half, which took 2.5 to 20.2 s a run (conv prints model_seconds, summed over the 50 runs) against an aim of 10 s.
 
 What was cut, with nothing dropped and every bench at reltol = 1e-4:
 - The first conversion after reset is flagged, so conv holds RST_N low for half a period and ends 18 periods in, just after it reads the first code, in place of 32 periods.
@@ -146,7 +146,7 @@ What was cut, with nothing dropped and every bench at reltol = 1e-4:
 - The transient benches (the converter runs, power, mdac_settle, mdac_coupling and offset) factor their matrix with KLU in place of Sparse 1.3. Beside each other, the converter run at tt and 0.15 V took 88 s against 106 s, with the factor time down from 17.9 to 9.9 s and the same code, and every figure of those benches at tt was unchanged. The loop benches keep Sparse 1.3, because with KLU their .ac gave a loop gain of -153 dB in the hold and storage cases.
 - offset and mdac_coupling take a 5 ns maximum step in place of their 1 ns print step, which halves their time. offset's mean +- 3 sigma moved by 0.3 uV, and the shield-gap fault still reads 0.344 mV.
 - The converter runs (conv, conv_offset, decision_window, over_range) and power take `.option bypass=1`, so a device keeps its last evaluation while its terminal voltages move less than the Newton tolerance. With one thread, as signoff runs ngspice, 70% of a converter run went to device evaluation. Beside each other, the converter deck at tt and 0.05 V took 68 s against 83 s, with 14,073 accepted points against 14,101, the same code, and the stage's first five residues within 4.2 uV of the run without bypass (each later pass doubles that difference). Every code and figure of the clean-clone run stayed the same but two: the converter-offset gap, which compares the converter's first residue with the offset deck's, went from 0.002 to 0.010 mV at worst, and the power from 0.255649 to 0.255655 mW. mdac_settle, mdac_coupling and offset keep full evaluation, because their figures are a few uV and bypass moved them by up to 8 uV (mdac_settle at tt read 0.027 mV against 0.020 mV).
-- CI runs one simulation a core, at most four (`make test`, JOBS set from `nproc`). On the slower 8-core machine four converter decks side by side took 46 s each and eight took 105 s each, so four finish more runs an hour there. On this machine eight at a time finished the clean clone of 631c6c4 in 22.8 minutes, and four at a time that of 47ddfb1 in 39.1 minutes and that of d6e1d28, on a slower day, in 49.2 minutes, past the specification's aim of 30 minutes on 8 cores.
+- CI runs one simulation a core, at most four (`make test`, JOBS set from `nproc`). On the slower 8-core machine four converter decks side by side took 46 s each and eight took 105 s each, so four finish more runs an hour there. On this machine eight at a time finished the clean clone of 631c6c4 in 22.8 minutes, and four at a time that of 47ddfb1 in 39.1 minutes and that of b2340d8 in 46.4 minutes (49.2 to 55.3 minutes for the three runs before it that day), past the specification's aim of 30 minutes on 8 cores.
 
 Two attempts on the converter run did not help (doc/failures.rst): Gear integration took longer, and a higher iteration limit changed nothing, because the rejected points fail on truncation error. About 700 of each period's 790 points fall in the 50 ns after its two clock edges, where the comparators regenerate and the switches and amplifiers slew.
 
